@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop.py                              Whole-loop bench, decoded by the RTL
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# No bytecode is written, to keep the repository clean when the bench runs from it.
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.dont_write_bytecode = True
+
+from scripts import bitstream, sinc3, sinc3_icarus  # noqa: E402
+
+TOP        = ROOT / "ip" / "rovsig.spice"
+WAVEFORM   = "loop.wrdata"
+DECK       = "loop.sp"
+LOG        = "loop.log"
+BITS       = 256
+EDGE_S     = 2e-9
+RELEASE_S  = 1e-6
+TRIM_CODE  = 32
+R_SUPPLY   = 0.5
+R_INPUT    = 100
+R_SOURCE   = 50
+R_TRIM     = 1e3
+C_BS       = 100e-15
+TIMEOUT_S  = 3600
+SAVED      = " ".join(name for key, name in bitstream.COLUMNS.items() if key != "time")
+
+_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
+                    r"timestep too small|no such command|unable to open|^\s*undefined parameter|"
+                    r"too (few|many) parameters for subcircuit|unknown subckt|could not find|"
+                    r"is not a valid .* line, ignored", re.I)
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+@dataclass
+class Settings:
+    header:   Path
+    netlist:  Path
+    folder:   Path
+    vdd:      float
+    temp:     float
+    corner:   str
+    vcm:      float
+    vref:     float
+    fclk:     float
+    dc_input: float
+
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+def settings(environ):
+    values = {}
+    for key in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP", "CORNER", "VCM", "VREF", "FCLK", "DC_INPUT"):
+        text = environ.get(f"SIGNOFF_{key}", "").strip()
+        if not text:
+            raise LoopError(f"SIGNOFF_{key} is not set")
+        values[key] = text
+
+    numbers = {}
+    for key in ("VDD", "TEMP", "VCM", "VREF", "FCLK", "DC_INPUT"):
+        try:
+            numbers[key] = float(values[key])
+        except ValueError:
+            raise LoopError(f"SIGNOFF_{key} is not a number: {values[key]!r}") from None
+        if not math.isfinite(numbers[key]):
+            raise LoopError(f"SIGNOFF_{key} is not finite")
+    for key in ("VDD", "VREF", "FCLK"):
+        if numbers[key] <= 0:
+            raise LoopError(f"SIGNOFF_{key} must be positive")
+    if abs(numbers["DC_INPUT"]) >= 1:
+        raise LoopError(f"SIGNOFF_DC_INPUT {numbers['DC_INPUT']} is outside full scale")
+
+    for key in ("HEADER", "NETLIST"):
+        if not Path(values[key]).is_file():
+            raise LoopError(f"SIGNOFF_{key} file {values[key]} does not exist")
+    return Settings(header=Path(values["HEADER"]).resolve(), netlist=Path(values["NETLIST"]).resolve(),
+                    folder=Path(values["DIR"]).resolve(), vdd=numbers["VDD"], temp=numbers["TEMP"],
+                    corner=values["CORNER"], vcm=numbers["VCM"], vref=numbers["VREF"], fclk=numbers["FCLK"],
+                    dc_input=numbers["DC_INPUT"])
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+def timing(fclk, dc_input):
+    """RESET_N release (mid-swing), the expected first strobe, the last bit's sample and the stop time.
+
+    CLK starts rising at t = 0, so its edges cross mid-swing EDGE_S/2 after each
+    ramp starts. RESET_N is released a quarter period into CLK high for a negative
+    input and into CLK low otherwise, so both halves of CLK are exercised.
+    """
+    period = 1 / fclk
+    cycle = math.ceil(RELEASE_S / period - 1e-9)
+    high = cycle * period + EDGE_S / 2
+    if dc_input < 0:
+        release = high + period / 4
+        strobe = high + period
+    else:
+        release = high + period / 2 + period / 4
+        strobe = high + 2 * period
+    last_sample = strobe + (BITS - 1) * period + period / 2
+    return release, strobe, last_sample, last_sample + period
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def deck_text(setup):
+    vdd, vcm, vref, x = setup.vdd, setup.vcm, setup.vref, setup.dc_input
+    period = 1 / setup.fclk
+    release, _, _, stop = timing(setup.fclk, x)
+    width = period / 2 - EDGE_S
+    trims = [(TRIM_CODE >> bit) & 1 for bit in range(5, -1, -1)]
+
+    lines = [
+        f"* Rovsig whole loop, dc_input {x:g}, corner {setup.corner}",
+        f'.include "{setup.header}"',
+        f'.include "{setup.netlist}"',
+        f'.include "{TOP}"',
+        "",
+        "* Supply",
+        f"vsupply  vdd_source 0 dc {vdd:.6g}",
+        f"rsupply  vdd_source vdd {R_SUPPLY:g}",
+        "",
+        "* Input, reference and common mode",
+        f"vinp     inp_source  0 dc {vcm + x * vref / 2:.9g}",
+        f"rinp     inp_source  inp {R_INPUT:g}",
+        f"vinn     inn_source  0 dc {vcm - x * vref / 2:.9g}",
+        f"rinn     inn_source  inn {R_INPUT:g}",
+        f"vrefp    refp_source 0 dc {vcm + vref / 2:.9g}",
+        f"rrefp    refp_source refp {R_SOURCE:g}",
+        f"vrefn    refn_source 0 dc {vcm - vref / 2:.9g}",
+        f"rrefn    refn_source refn {R_SOURCE:g}",
+        f"vvcm     vcm_source  0 dc {vcm:.9g}",
+        f"rvcm     vcm_source  vcm {R_SOURCE:g}",
+        "",
+        "* Clock and reset",
+        f"vclk     clk_source 0 pulse(0 {vdd:.6g} 0 {EDGE_S:g} {EDGE_S:g} {width:.9g} {period:.9g})",
+        f"rclk     clk_source clk {R_SOURCE:g}",
+        f"vreset   reset_source 0 pwl(0 0 {release - EDGE_S / 2:.9g} 0 {release + EDGE_S / 2:.9g} {vdd:.6g})",
+        f"rreset   reset_source reset_n {R_SOURCE:g}",
+        "",
+        f"* Trim code {TRIM_CODE}",
+    ]
+    for bit, level in zip(range(5, -1, -1), trims):
+        lines.append(f"rtrim{bit}   trim{bit} {'vdd' if level else '0'} {R_TRIM:g}")
+    lines += [
+        "",
+        "* Output load",
+        f"cbs      bs 0 {C_BS:g}",
+        "",
+        "xdut vdd 0 inp inn refp refn vcm clk reset_n trim5 trim4 trim3 trim2 trim1 trim0 bs",
+        "+ vg1p vg1n cmc1 vg2p vg2n cmc2 rovsig",
+        "",
+        f".save {SAVED}",
+        f".tran 1n {stop:.9g}",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {WAVEFORM} {SAVED}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+def log_errors(text):
+    return [line.strip()[:200] for line in text.splitlines() if _ERROR.search(line)]
+
+
+def simulate(setup):
+    if not TOP.is_file():
+        raise LoopError(f"the top level {TOP} does not exist")
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    (setup.folder / DECK).write_text(deck_text(setup))
+    waveform = setup.folder / WAVEFORM
+    waveform.unlink(missing_ok=True)
+
+    try:
+        done = subprocess.run(["ngspice", "-b", DECK], cwd=setup.folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise LoopError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise LoopError(f"ngspice did not finish within {TIMEOUT_S} s") from None
+    (setup.folder / LOG).write_text(done.stdout)
+
+    found = log_errors(done.stdout)
+    if found:
+        raise LoopError(f"ngspice reported an error: {found[0]} (see {setup.folder / LOG})")
+    if done.returncode != 0:
+        raise LoopError(f"ngspice exited with code {done.returncode} (see {setup.folder / LOG})")
+    if not waveform.is_file():
+        raise LoopError(f"ngspice wrote no {WAVEFORM} (see {setup.folder / LOG})")
+    return waveform
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def evaluate(setup, waveform):
+    """Decodes the record and returns the figures in print order."""
+    decoded = bitstream.decode(waveform, setup.vdd, BITS)
+    (setup.folder / "loop_bits.txt").write_text("".join(f"{bit}\n" for bit in decoded.bits))
+
+    words = sinc3_icarus.decode(decoded.bits, setup.folder)
+    if BITS not in words:
+        raise LoopError(f"the decimator gave no word after bit {BITS}")
+    word = words[BITS]
+    reference = sinc3.word_at(decoded.bits, BITS)
+    if word != reference:
+        raise LoopError(f"the RTL word {word} differs from the NumPy sinc3 word {reference}")
+
+    decoded_fs = sinc3.to_fs(word)
+    return [
+        ("error_pct_fs", 100 * abs(decoded_fs - setup.dc_input)),
+        ("power_mw", decoded.power_w * 1e3),
+        ("decoded_fs", decoded_fs),
+        ("bits", BITS),
+    ]
+
+
+def run(setup):
+    waveform = simulate(setup)
+    try:
+        return evaluate(setup, waveform)
+    finally:
+        waveform.unlink(missing_ok=True)
+
+
+def main(environ=None):
+    environ = os.environ if environ is None else environ
+    try:
+        figures = run(settings(environ))
+    except (LoopError, bitstream.BitstreamError, sinc3_icarus.IcarusError, ValueError, OSError,
+            subprocess.SubprocessError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.12g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+* noise: first integrator in-band input-referred noise estimate
+* ============================================================================
+* noise.sp                           In-band noise estimate, integ1
+* ============================================================================
+.param vdd=1.2 vcm=0.6 vref=0.6 fclk=2.56e6
+.include integ1_fixture.inc
+
+* Quantizer input load on integ2
+CQP    V2P    VSS    20f
+CQN    V2N    VSS    20f
+
+* Noise input: REFP alone feeds Cs1 in phase 2, like the signal
+VNIN   refp_s refp_n dc 0 ac 1
+RRPN   refp_n 0      1T noisy=0
+
+* Cs1 from the capacitor corner, and the temperature in kelvin
+VCS1   cs1_v  0      {10*(100*cap_carea+1.6e-15)*1e12}
+VOSR   osr_v  0      {fclk/(2*10e3)}
+BTK    tk_v   0      v = temper + 273.15
+
+.control
+* clocked transient, ending after an even number of integrations
+tran 0.5n {24*tper-5n}
+let last = length(time) - 1
+let x = v(vg1p)[last]
+set g1p = "$&x"
+let x = v(vg1n)[last]
+set g1n = "$&x"
+let x = v(cmc1)[last]
+set gc1 = "$&x"
+let x = v(vg2p)[last]
+set g2p = "$&x"
+let x = v(vg2n)[last]
+set g2n = "$&x"
+let x = v(cmc2)[last]
+set gc2 = "$&x"
+let x = (v(v1p)[last] + v(v1n)[last])/2
+set tcm1 = "$&x"
+alterparam hold1p = $g1p
+alterparam hold1n = $g1n
+alterparam holdc1 = $gc1
+alterparam hold2p = $g2p
+alterparam hold2n = $g2n
+alterparam holdc2 = $gc2
+
+* phase 2 operating point, with its guard
+alterparam state = 2
+reset
+op
+let x = v(cs1_v)*1e-12
+set cs1 = "$&x"
+let x = v(tk_v)
+set tk = "$&x"
+let x = v(osr_v)
+set osr = "$&x"
+let op_v1_mv = 1000*abs(v(v1p) - v(v1n))
+let op_cm_shift_mv = 1000*abs((v(v1p) + v(v1n))/2 - $tcm1)
+print op_v1_mv op_cm_shift_mv
+if op_v1_mv > 5
+  echo "Error: operating point puts v1 at $&op_v1_mv mV"
+end
+if op_cm_shift_mv > 10
+  echo "Error: operating point moves the output common mode by $&op_cm_shift_mv mV"
+end
+
+* in-band part, 1 Hz to the band edge, referred to the input through Cs1
+noise v(v1p,v1n) vnin dec 20 1 10e3
+let x = inoise_total
+set inband = "$&x"
+
+* OTA noise on the summing nodes at the end of phase 2 enters the charge
+* with unit weight, and sampling folds all of it into the Nyquist band
+noise v(vg1n,vg1p) vnin dec 20 1 1e10
+let x = onoise_total
+set wide = "$&x"
+
+let vn_inband_uvrms = 1e6*$inband
+let vn_sampled_uvrms = 1e6*$wide/sqrt($osr)
+let vn_ktc_uvrms = 1e6*sqrt(4*1.380649e-23*$tk/($cs1*$osr))
+let vn_uvrms = sqrt(vn_inband_uvrms^2 + vn_sampled_uvrms^2 + vn_ktc_uvrms^2)
+print vn_inband_uvrms vn_sampled_uvrms vn_ktc_uvrms
+echo "Estimate from .noise plus kT/C; ngspice has no periodic noise analysis."
+print vn_uvrms
+.endc
+.end

@@ -1,0 +1,101 @@
+* settle: first integrator settling 180 ns into phase 2
+* ============================================================================
+* settle.sp                          First integrator settling
+* ============================================================================
+* The integrators leave reset at the start of a phase 2 whose CLK low is
+* stretched to 650 ns, so the value 180 ns in can be compared with a settled
+* one. The step is the largest the loop makes: x = -0.5 FS with D = 1.
+.param vdd=1.2 vcm=0.6 vref=0.6 fclk=2.56e6
+.param tper = {1/fclk}
+.param xin  = -0.5
+.param trel = {6.25*tper}
+
+.include ../ip/rovsig_bias.spice
+.include ../ip/rovsig_trim.spice
+.include ../ip/rovsig_clocks.spice
+.include ../ip/rovsig_ota1.spice
+.include ../ip/rovsig_integ1.spice
+.include ../ip/rovsig_ota2.spice
+.include ../ip/rovsig_integ2.spice
+
+* ----------------------------------------------------------------------------
+* Supply, references and input
+* ----------------------------------------------------------------------------
+VSUP   sup    0      {vdd}
+RSUP   sup    VDD    0.5
+VGND   VSS    0      0
+VRP    refp_s 0      {vcm+vref/2}
+RRP    refp_s REFP   50
+VRN    refn_s 0      {vcm-vref/2}
+RRN    refn_s REFN   50
+VCMS   vcm_s  0      {vcm}
+RVCM   vcm_s  VCM    50
+VINP   inp_s  0      {vcm+xin*vref/2}
+RINP   inp_s  INP    100
+VINN   inn_s  0      {vcm-xin*vref/2}
+RINN   inn_s  INN    100
+
+* ----------------------------------------------------------------------------
+* Clock, reset, decision and trim
+* ----------------------------------------------------------------------------
+* CLK stops low after the falling edge at which reset is released
+VCLKN  clk_n  0      pulse(0 1 0 2n 2n {tper/2-2n} {tper})
+BCLK   clk_s  0      v = {vdd}*v(clk_n)*(time < {6.5*tper+10n} ? 1 : 0)
+RCLK   clk_s  CLK    50
+VRES   res_s  0      pwl(0 0 {trel} 0 {trel+2n} {vdd})
+RRES   res_s  RESET_N 50
+VD     d_s    0      {vdd}
+RD     d_s    D      1k
+VT5    t5_s   0      {vdd}
+RT5    t5_s   T5     1k
+RT4    0      T4     1k
+RT3    0      T3     1k
+RT2    0      T2     1k
+RT1    0      T1     1k
+RT0    0      T0     1k
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+XBIAS  VDD VSS VBP VBPC VBN VBNC VCMI VOCM rovsig_bias
+XTRIM  VDD VSS VBP VBPC T5 T4 T3 T2 T1 T0 FOLDP FOLDN rovsig_trim
+XCLK   VDD VSS CLK RESET_N D P1 P1B P1D P1DB P2 P2B P2D P2DB
++      SELP SELPB SELN SELNB STRB RST RSTB rovsig_clocks
+XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBPC VBN VBNC
++      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
++      FOLDP FOLDN V1P V1N VG1P VG1N CMC1 rovsig_integ1
+XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
++      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
++      V2P V2N VG2P VG2N CMC2 rovsig_integ2
+CQP    V2P    VSS    20f
+CQN    V2N    VSS    20f
+CSTRB  STRB   VSS    30f
+
+.save v(v1p) v(v1n) v(p2) v(VDD) v(tper_v)
+VTPER  tper_v 0      {tper}
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+.control
+tran 0.2n 3.25u
+let half = v(vdd)[0]/2
+let period = v(tper_v)[0]
+let v1 = v(v1p) - v(v1n)
+let t = 6.5*period
+meas tran p2rise when v(p2)=$&half rise=1 from=$&t
+let t = 4.5*period
+meas tran p2norm_r when v(p2)=$&half rise=1 from=$&t
+meas tran p2norm_f when v(p2)=$&half fall=1 from=$&t
+let t = 6.5*period
+meas tran v1start find v1 at=$&t
+let t = p2rise + 180e-9
+meas tran v1at180 find v1 at=$&t
+let t = p2rise + 600e-9
+meas tran v1final find v1 at=$&t
+let error_pct = 100*abs(v1at180 - v1final)/abs(v1final - v1start)
+let step_v = v1final - v1start
+let p2_width_ns = (p2norm_f - p2norm_r)*1e9
+print step_v p2_width_ns error_pct
+.endc
+.end

@@ -1,0 +1,104 @@
+============================
+Rovsig Design Review Record
+============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who worked concrete
+cases through it. The table below keeps each finding, the fix carried into
+the design and the test or run that covers it. Findings R1 to R9 come from
+the first review, S1 from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A -6 dBFS sine drives the half-gain first integrator to 1.37 FS
+       (0.41 V a side), so the output stack at 1.08 V and 85 C drops to
+       about 25 dB of gain and the loop loses 20 to 40 dB of SNDR.
+     - serious
+     - Both integrator states are halved (Cs1/Ci1 = 1/4, Cs2/Ci2 = 1/2,
+       Cd2/Ci2 = 1/4). The decisions are those of the half-gain loop.
+     - ``tests/test_ideal_loop.py`` (bit equality with the half-gain loop);
+       ota1 bench figure ``gain_swing_db``; the loop row at ss_hot.
+   * - R2
+     - The trim step follows n Ut, so at -40 C the short side of the span
+       falls to 13.2 mV, under the 15 mV row.
+     - serious
+     - Step sized for the cold end (0.49 mV at -40 C), unit sigma of 3 % or
+       less, residual bound of half the largest local step.
+     - ``trim_range`` at every corner; ``offset_trimmed``; the
+       ``offset_drift`` stretch row.
+   * - R3
+     - A NAND latch behind a PMOS-input StrongARM forces both outputs high
+       in reset, closes both DAC selects and shorts REFP to REFN.
+     - serious
+     - NOR SR latch that holds on low inputs; DAC selects gated by P2D and
+       made break-before-make from D.
+     - ``loop_typical`` and ``loop``; the quantizer bench (1 mV decisions,
+       D held through phase 2, zero select overlap) at every corner.
+   * - R4
+     - Switched-capacitor nodes have no DC path, so AC and noise decks take
+       an undefined operating point with no error.
+     - serious
+     - Summing nodes and CMFB nodes are test pins, held through 1 Tohm at
+       their values from a clocked transient, with 1 Tohm across each Ci.
+       The deck fails if v1 moves over 5 mV or a common mode over 10 mV.
+     - The guards in ``benches/ota1.sp``, ``ota2.sp`` and ``noise.sp`` at
+       every corner.
+   * - R5
+     - Phase margin taken only in the integrating phase misses phase 1, in
+       which the feedback factor rises to about 0.95.
+     - serious
+     - Both switch states are measured for the differential and the
+       common-mode loop, and the smaller margin is printed.
+     - ``ota1_phase_margin``, ``ota2_phase_margin``,
+       ``ota1_cm_phase_margin``, ``ota2_cm_phase_margin``.
+   * - R6
+     - A transient for each trim code makes CI take about 18 CPU-hours.
+     - serious
+     - Trim and drift are DC sweeps after one short clocked transient.
+     - Measured bench times in section 2.
+   * - R7
+     - Weak-inversion current sources give ota1 a noise factor near 4 and
+       the total reaches 15.06 uV at ff_hot.
+     - moderate
+     - ota1 current sources in strong inversion.
+     - ``noise`` at ff_hot; ``sndr`` at ff_hot (model, not built yet).
+   * - R8
+     - A 256-cycle run can end before bit 256 when RESET_N rises in CLK
+       high, and one unknown sample spoils every later word.
+     - moderate
+     - The result is defined by bit index after the first strobe, RESET_N is
+       sampled on CLK falling edges, the run lasts one cycle longer, and a
+       missing word or mid-level sample fails the run.
+     - The loop bench releases RESET_N in CLK high for negative inputs and
+       in CLK low otherwise; ``tests/test_bitstream.py`` covers both.
+   * - R9
+     - Finite gain adds v1/A to an offset read from the integrator drift.
+     - moderate
+     - The trim bench nulls v1 through the summing nodes and reads the
+       offset there, so no v1 term remains.
+     - ``offset_trimmed``.
+   * - S1
+     - With a phase 2 that ends 2 ns after the 180 ns point, the bench has
+       no settled reference, so a 25 ns time constant (0.25 % error) reads
+       as 0.02 %, and a small step hides slewing.
+     - serious
+     - CLK low is stretched to 650 ns in the measured cycle, the step is the
+       largest of the loop (x = -0.5 FS with D = 1) and the 180 ns value is
+       compared with the value at 600 ns, in % of the step.
+     - ``settling`` at every corner (``benches/settle.sp``).
+
+2. CI time
+==========
+
+The table below gives the CPU time of one run of each bench at tt.
+

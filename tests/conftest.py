@@ -1,0 +1,81 @@
+# ==============================================================================
+# conftest.py                          Shared paths and synthetic waveforms
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+CASES    = ROOT / "tests" / "cases"
+PERIOD_S = 1 / 2.56e6
+EDGE_S   = 2e-9
+HEADER   = "time v(clk) v(reset_n) v(bs) v(vdd) i(vsupply)"
+
+
+def _ramp_up(at, vdd):
+    return [(at - EDGE_S / 2, 0.0), (at + EDGE_S / 2, vdd)]
+
+
+def write_record(path, bits, release_s, vdd=1.2, vdd_pin=1.19, current_a=0.5e-3, reset_current_a=5e-3,
+                 levels=None, extra_periods=1.0, period=PERIOD_S, delay_s=20e-9):
+    """Writes a wrdata-like record of a macro that puts out 'bits', and returns its first strobe.
+
+    CLK crosses mid-swing rising at k*period + EDGE_S/2. The macro leaves reset
+    at the first falling edge with RESET_N high and strobes at the next rising
+    edge; BS moves delay_s after each strobe. levels maps a bit index (1-based)
+    to a forced BS level in volts. The supply draws reset_current_a until the
+    first strobe and current_a after it.
+    """
+    levels = levels or {}
+    falling = np.arange(0, 2000) * period + period / 2 + EDGE_S / 2
+    released = falling[falling > max(release_s, 0)][0]
+    strobe = released + period / 2
+    end = strobe + (len(bits) - 1) * period + period / 2 + extra_periods * period
+
+    clock = [(0.0, 0.0)]
+    for cycle in range(int(end / period) + 2):
+        start = cycle * period
+        clock += [(start, 0.0), (start + EDGE_S, vdd), (start + period / 2, vdd), (start + period / 2 + EDGE_S, 0.0)]
+    reset = [(0.0, 0.0), *_ramp_up(release_s, vdd)] if release_s > EDGE_S else [(0.0, vdd)]
+
+    stream = [(0.0, 0.0)]
+    for index, bit in enumerate(bits, start=1):
+        level = levels.get(index, vdd if bit else 0.0)
+        change = strobe + (index - 1) * period + delay_s
+        stream += [(change - EDGE_S / 2, stream[-1][1]), (change + EDGE_S / 2, level)]
+    supply = [(0.0, reset_current_a), (strobe, reset_current_a), (strobe + 1e-12, current_a)]
+
+    corners = sorted({round(t, 15) for wave in (clock, reset, stream, supply) for t, _ in wave if t <= end} | {end})
+    time = np.array(corners)
+
+    def at(wave):
+        times, values = zip(*wave)
+        return np.interp(time, times, values)
+
+    table = np.column_stack([time, at(clock), at(reset), at(stream), np.full(time.size, vdd_pin), -at(supply)])
+    with open(path, "w") as file:
+        file.write(f" {HEADER}\n")
+        for row in table:
+            file.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
+    return strobe
+
+
+def release_time(half, cycle=3, period=PERIOD_S):
+    """A quarter period into CLK high ('high') or CLK low ('low') of the given cycle."""
+    high = cycle * period + EDGE_S / 2
+    return high + period / 4 if half == "high" else high + 3 * period / 4
+
+
+@pytest.fixture
+def record(tmp_path):
+    def make(bits, release="high", name="record.txt", **options):
+        path = tmp_path / name
+        start = release_time(release) if isinstance(release, str) else release
+        strobe = write_record(path, bits, start, **options)
+        return path, strobe
+    return make
