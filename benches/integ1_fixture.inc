@@ -16,9 +16,10 @@
 .param state = 0
 .param code  = 32
 .param tper  = {1/fclk}
-.param hold1p = 0.3  hold1n = 0.3  holdc1 = 0.4
-.param hold2p = 0.3  hold2n = 0.3  holdc2 = 0.4
+.param hold1p = 0    hold1n = 0    holdc1 = -0.3
+.param hold2p = 0    hold2n = 0    holdc2 = -0.3
 .param xin   = 0
+.csparam tstop_op = {24*tper-5n}
 
 * ----------------------------------------------------------------------------
 * Supply and references
@@ -48,7 +49,7 @@ VP2    p2_s   0 pulse({state==2 ? vdd : 0} {vdd} {tper/2+3n} 1n 1n {tper/2-7n} {
 VP2B   p2b_s  0 pulse({state==2 ? 0 : vdd} 0 {tper/2+3n} 1n 1n {tper/2-7n} {tper})
 VP2D   p2d_s  0 pulse({state==2 ? vdd : 0} {vdd} {tper/2+4n} 1n 1n {tper/2-6n} {tper})
 VP2DB  p2db_s 0 pulse({state==2 ? 0 : vdd} 0 {tper/2+4n} 1n 1n {tper/2-6n} {tper})
-* D runs +1, -1, -1, +1, so v1 and v2 both return to zero every four cycles
+* D runs +1, -1, -1, +1, so v1 returns to zero every four cycles
 VSPA   selp_s  selp_a pulse({state==2 ? vdd : 0} {vdd} {tper/2+4n} 1n 1n {tper/2-6n} {4*tper})
 VSPB   selp_a  0      pulse(0 {state==0 ? vdd : 0} {7*tper/2+4n} 1n 1n {tper/2-6n} {4*tper})
 VSPBA  selpb_s selpb_a pulse({state==2 ? 0 : vdd} 0 {tper/2+4n} 1n 1n {tper/2-6n} {4*tper})
@@ -94,7 +95,7 @@ RT0    t0_s   T0     1k
 * Blocks
 * ----------------------------------------------------------------------------
 XBIAS  VDD VSS VBP VBPC VBN VBNC VCMI VOCM rovsig_bias
-XTRIM  VDD VSS VBP VBPC T5 T4 T3 T2 T1 T0 FOLDP FOLDN rovsig_trim
+XTRIM  VDD VSS VBP T5 T4 T3 T2 T1 T0 FOLDP FOLDN rovsig_trim
 XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBPC VBN VBNC
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
 +      FOLDP FOLDN V1P V1N VG1P VG1N CMC1 rovsig_integ1
@@ -105,21 +106,29 @@ XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
 * ----------------------------------------------------------------------------
 * Operating-point holds
 * ----------------------------------------------------------------------------
-* Charge-defined nodes have no DC path, so each is held through 1 Tohm at
-* its value from the clocked transient. The holds make no noise.
-RH1P   VG1P   h1p    1T noisy=0
-RH1N   VG1N   h1n    1T noisy=0
-RHC1   CMC1   hc1    1T noisy=0
-RH2P   VG2P   h2p    1T noisy=0
-RH2N   VG2N   h2n    1T noisy=0
-RHC2   CMC2   hc2    1T noisy=0
+* Charge-defined nodes have no DC path, so each is held at its value from
+* the clocked transient. The holds are 1 Gohm, because 1 Tohm equals
+* ngspice's gmin and the operating point then misses it. A summing node
+* also sees 1 Gohm across its Ci, and a CMC node 1 Gohm to each output, so
+* the decks set each hold to put the node back at its transient value
+* (2 vg - vout, 3 cmc - voutp - voutn). The holds make no noise.
+RH1P   VG1P   h1p    1G noisy=0
+RH1N   VG1N   h1n    1G noisy=0
+RHC1   CMC1   hc1    1G noisy=0
+RH2P   VG2P   h2p    1G noisy=0
+RH2N   VG2N   h2n    1G noisy=0
+RHC2   CMC2   hc2    1G noisy=0
 VH1P   h1p    0      {hold1p}
 VH1N   h1n    0      {hold1n}
 VHC1   hc1    0      {holdc1}
 VH2P   h2p    0      {hold2p}
 VH2N   h2n    0      {hold2n}
 VHC2   hc2    0      {holdc2}
-RCI1P  VG1N   V1P    1T noisy=0
-RCI1N  VG1P   V1N    1T noisy=0
-RCI2P  VG2N   V2P    1T noisy=0
-RCI2N  VG2P   V2N    1T noisy=0
+RCI1P  VG1N   V1P    1G noisy=0
+RCI1N  VG1P   V1N    1G noisy=0
+RCI2P  VG2N   V2P    1G noisy=0
+RCI2N  VG2P   V2N    1G noisy=0
+RCS1P  CMC1   V1P    1G noisy=0
+RCS1N  CMC1   V1N    1G noisy=0
+RCS2P  CMC2   V2P    1G noisy=0
+RCS2N  CMC2   V2N    1G noisy=0

@@ -20,19 +20,19 @@ BTK    tk_v   0      v = temper + 273.15
 
 .control
 * clocked transient, ending after an even number of integrations
-tran 0.5n {24*tper-5n}
+tran 0.5n $&tstop_op
 let last = length(time) - 1
-let x = v(vg1p)[last]
+let x = 2*v(vg1p)[last] - v(v1n)[last]
 set g1p = "$&x"
-let x = v(vg1n)[last]
+let x = 2*v(vg1n)[last] - v(v1p)[last]
 set g1n = "$&x"
-let x = v(cmc1)[last]
+let x = 3*v(cmc1)[last] - v(v1p)[last] - v(v1n)[last]
 set gc1 = "$&x"
-let x = v(vg2p)[last]
+let x = 2*v(vg2p)[last] - v(v2n)[last]
 set g2p = "$&x"
-let x = v(vg2n)[last]
+let x = 2*v(vg2n)[last] - v(v2p)[last]
 set g2n = "$&x"
-let x = v(cmc2)[last]
+let x = 3*v(cmc2)[last] - v(v2p)[last] - v(v2n)[last]
 set gc2 = "$&x"
 let x = (v(v1p)[last] + v(v1n)[last])/2
 set tcm1 = "$&x"

@@ -16,37 +16,44 @@ RSTRB  strb_s STRB   50
 XQ     VDD VSS V2P V2N STRB RST D BS rovsig_quantizer
 CBS    BS     VSS    100f
 
-* Ci2 and the CMFB sense capacitance, from the capacitor corner
-VCI1   ci1_v  0      {8*(100*cap_carea+1.6e-15)*1e12}
-VCSNS  csns_v 0      {2*cmfb2_units*(100*cap_carea+1.6e-15)*1e12}
+* Ci2 and the CMFB capacitance between the outputs and CMC2, which in
+* phase 1 also holds the refresh capacitors
+VCI2   ci2_v  0      {8*(100*cap_carea+1.6e-15)*1e12}
+VCSNS2 csns2_v 0     {2*(49*cap_carea+1.12e-15)*1e12}
+VCSNS1 csns1_v 0     {2*(49*cap_carea+1.12e-15)*1e12 + 2*(16*cap_carea+0.64e-15)*1e12}
 
 * ----------------------------------------------------------------------------
 * Test currents
 * ----------------------------------------------------------------------------
-* Differential current into the summing nodes, common-mode current into CMC2
-.param dmode = 1
-IDP    0      VG2N   dc 0 ac {0.5*dmode}
-IDN    0      VG2P   dc 0 ac {-0.5*dmode}
-ICM    0      CMC2   dc 0 ac {1-dmode}
+* inject: 1 differential into the summing nodes of integ2, 2 differential into the
+* outputs, 3 into CMC2, 4 common mode into the outputs
+.param inject = 1
+IDP    0      VG2N   dc 0 ac {inject==1 ? 0.5 : 0}
+IDN    0      VG2P   dc 0 ac {inject==1 ? -0.5 : 0}
+IOP    0      V2P    dc 0 ac {inject==2 ? 0.5 : (inject==4 ? 0.5 : 0)}
+ION    0      V2N    dc 0 ac {inject==2 ? -0.5 : (inject==4 ? 0.5 : 0)}
+ICM    0      CMC2   dc 0 ac {inject==3 ? 1 : 0}
 
 .control
 * clocked transient, ending after an even number of integrations
-tran 0.5n {24*tper-5n}
+tran 0.5n $&tstop_op
 let last = length(time) - 1
-let x = v(vg1p)[last]
+let x = 2*v(vg1p)[last] - v(v1n)[last]
 set g1p = "$&x"
-let x = v(vg1n)[last]
+let x = 2*v(vg1n)[last] - v(v1p)[last]
 set g1n = "$&x"
-let x = v(cmc1)[last]
+let x = 3*v(cmc1)[last] - v(v1p)[last] - v(v1n)[last]
 set gc1 = "$&x"
-let x = v(vg2p)[last]
+let x = 2*v(vg2p)[last] - v(v2n)[last]
 set g2p = "$&x"
-let x = v(vg2n)[last]
+let x = 2*v(vg2n)[last] - v(v2p)[last]
 set g2n = "$&x"
-let x = v(cmc2)[last]
+let x = 3*v(cmc2)[last] - v(v2p)[last] - v(v2n)[last]
 set gc2 = "$&x"
-let x = (v(v1p)[last] + v(v1n)[last])/2
-set tcm1 = "$&x"
+let x = (v(v2p)[last] + v(v2n)[last])/2
+set tcm2 = "$&x"
+let x = v(v2p)[last] - v(v2n)[last]
+set tv2 = "$&x"
 alterparam hold1p = $g1p
 alterparam hold1n = $g1n
 alterparam holdc1 = $gc1
@@ -58,47 +65,86 @@ alterparam holdc2 = $gc2
 alterparam state = 2
 reset
 op
-let x = v(ci1_v)*1e-12
-set ci1 = "$&x"
-let x = v(csns_v)*1e-12
-set csns = "$&x"
-let op_v1_mv = 1000*abs(v(v1p) - v(v1n))
-let op_cm_shift_mv = 1000*abs((v(v1p) + v(v1n))/2 - $tcm1)
-print op_v1_mv op_cm_shift_mv
-if op_v1_mv > 5
-  echo "Error: operating point puts v1 at $&op_v1_mv mV"
+let x = v(ci2_v)*1e-12
+set ci = "$&x"
+let x = v(csns1_v)*1e-12
+set csns1 = "$&x"
+let x = v(csns2_v)*1e-12
+set csns2 = "$&x"
+let op_v2_mv = 1000*abs(v(v2p) - v(v2n) - $tv2)
+let op_cm_shift_mv = 1000*abs((v(v2p) + v(v2n))/2 - $tcm2)
+print op_v2_mv op_cm_shift_mv
+if op_v2_mv > 5
+  echo "Error: operating point moves v2 by $&op_v2_mv mV"
 end
 if op_cm_shift_mv > 10
   echo "Error: operating point moves the output common mode by $&op_cm_shift_mv mV"
 end
 
-* each switch state: differential then common-mode loop
+* Loop gain by two injections: one into the summing node and one into the
+* output give the OTA's transconductance G, its output admittance Yo and
+* the summing node's admittance Yg, with Yf the feedback branch, so that
+* T = G Yf / (Yo Yg + Yf (Yo + Yg)). The same holds for the common-mode
+* loop through CMC2. The 1 Gohm holds sit in Yf.
 foreach st 2 1
   alterparam state = $st
-  alterparam dmode = 1
+  alterparam inject = 1
   reset
   ac dec 20 10 1e10
-  let vd = v(vg2n) - v(vg2p)
-  let vo = v(v2p) - v(v2n)
-  let aota = -vo/vd
-  let yin = (j(2*pi*frequency)*$ci1*vo + 1)/vd
-  let tloop = aota*j(2*pi*frequency)*$ci1/yin
+  let vga = v(vg2n) - v(vg2p)
+  let voa = v(v2p) - v(v2n)
+  set pa = "$curplot"
+  alterparam inject = 2
+  reset
+  ac dec 20 10 1e10
+  let vga = {$pa}.vga
+  let voa = {$pa}.voa
+  let vgb = v(vg2n) - v(vg2p)
+  let vob = v(v2p) - v(v2n)
+  let yf = j(2*pi*frequency)*$ci + 1e-9
+  let det = vga*vob - vgb*voa
+  let ra = -yf*(voa - vga)
+  let rb = 1 - yf*(vob - vgb)
+  let gota = (ra*vob - rb*voa)/det
+  let yo = (vga*rb - vgb*ra)/det
+  let yg = (1 - yf*(vga - voa))/vga
+  let tloop = gota*yf/(yo*yg + yf*(yo + yg))
   let tmag = mag(tloop)
   let tph = 180/pi*cph(tloop)
   meas ac fu when tmag=1 fall=1
   meas ac phu find tph at=fu
   let x = 180 + phu
   set pm$st = "$&x"
-  let x = db(mag(aota[0]))
+  let x = fu/1e6
+  set fu$st = "$&x"
+  let x = db(mag(gota[0]/yo[0]))
   set gain$st = "$&x"
-  alterparam dmode = 0
+
+  alterparam inject = 3
   reset
   ac dec 20 10 1e10
-  let vcmc = v(cmc2)
-  let vocm = (v(v2p) + v(v2n))/2
-  let acm = -vocm/vcmc
-  let ycm = (j(2*pi*frequency)*$csns*vocm + 1)/vcmc
-  let tcm = acm*j(2*pi*frequency)*$csns/ycm
+  let vca = v(cmc2)
+  let voa = (v(v2p) + v(v2n))/2
+  set pa = "$curplot"
+  alterparam inject = 4
+  reset
+  ac dec 20 10 1e10
+  let vca = {$pa}.vca
+  let voa = {$pa}.voa
+  let vcb = v(cmc2)
+  let vob = (v(v2p) + v(v2n))/2
+  if $st = 2
+    let yf = j(2*pi*frequency)*$csns2 + 2e-9
+  else
+    let yf = j(2*pi*frequency)*$csns1 + 2e-9
+  end
+  let det = vca*vob - vcb*voa
+  let ra = -yf*(voa - vca)
+  let rb = 1 - yf*(vob - vcb)
+  let gcm = (ra*vob - rb*voa)/det
+  let yo = (vca*rb - vcb*ra)/det
+  let yg = (1 - yf*(vca - voa))/vca
+  let tcm = gcm*yf/(yo*yg + yf*(yo + yg))
   let tcmag = mag(tcm)
   let tcph = 180/pi*cph(tcm)
   meas ac fcm when tcmag=1 fall=1
@@ -112,11 +158,13 @@ let dc_gain_phase1_db = $gain1
 let pm_phase2_deg = $pm2
 let pm_phase1_deg = $pm1
 let pm_deg = (pm_phase2_deg + pm_phase1_deg - abs(pm_phase2_deg - pm_phase1_deg))/2
+let fu_phase2_mhz = $fu2
+let fu_phase1_mhz = $fu1
 let cm_pm_phase2_deg = $cm2
 let cm_pm_phase1_deg = $cm1
 let cm_pm_deg = (cm_pm_phase2_deg + cm_pm_phase1_deg - abs(cm_pm_phase2_deg - cm_pm_phase1_deg))/2
 print dc_gain_db dc_gain_phase1_db
-print pm_deg pm_phase2_deg pm_phase1_deg fu
+print pm_deg pm_phase2_deg pm_phase1_deg fu_phase2_mhz fu_phase1_mhz
 print cm_pm_deg cm_pm_phase2_deg cm_pm_phase1_deg
 .endc
 .end

@@ -58,7 +58,7 @@ RT0    0      T0     1k
 * Blocks
 * ----------------------------------------------------------------------------
 XBIAS  VDD VSS VBP VBPC VBN VBNC VCMI VOCM rovsig_bias
-XTRIM  VDD VSS VBP VBPC T5 T4 T3 T2 T1 T0 FOLDP FOLDN rovsig_trim
+XTRIM  VDD VSS VBP T5 T4 T3 T2 T1 T0 FOLDP FOLDN rovsig_trim
 XCLK   VDD VSS CLK RESET_N D P1 P1B P1D P1DB P2 P2B P2D P2DB
 +      SELP SELPB SELN SELNB STRB RST RSTB rovsig_clocks
 XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBPC VBN VBNC

@@ -8,7 +8,7 @@
 * Bias and trim
 * ----------------------------------------------------------------------------
 XBIAS  VDD VSS VBP VBPC VBN VBNC VCMI VOCM rovsig_bias
-XTRIM  VDD VSS VBP VBPC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOLDP FOLDN rovsig_trim
+XTRIM  VDD VSS VBP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOLDP FOLDN rovsig_trim
 
 * ----------------------------------------------------------------------------
 * Clocks
