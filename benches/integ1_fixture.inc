@@ -19,6 +19,9 @@
 .param hold1p = 0    hold1n = 0    holdc1 = -0.3
 .param hold2p = 0    hold2n = 0    holdc2 = -0.3
 .param xin   = 0
+.param refp_ac = 0
+.param rhold = 100Meg
+.csparam ghold = {1/rhold}
 .csparam tstop_op = {24*tper-5n}
 
 * ----------------------------------------------------------------------------
@@ -27,7 +30,7 @@
 VSUP   sup    0      {vdd}
 RSUP   sup    VDD    0.5
 VGND   VSS    0      0
-VRP    refp_s 0      {vcm+vref/2}
+VRP    refp_s 0      {vcm+vref/2} ac {refp_ac}
 RRP    refp_s REFP   50
 VRN    refn_s 0      {vcm-vref/2}
 RRN    refn_s REFN   50
@@ -107,28 +110,28 @@ XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
 * Operating-point holds
 * ----------------------------------------------------------------------------
 * Charge-defined nodes have no DC path, so each is held at its value from
-* the clocked transient. The holds are 1 Gohm, because 1 Tohm equals
-* ngspice's gmin and the operating point then misses it. A summing node
-* also sees 1 Gohm across its Ci, and a CMC node 1 Gohm to each output, so
-* the decks set each hold to put the node back at its transient value
+* the clocked transient. The holds are 100 Mohm, because 1 Tohm equals
+* ngspice's gmin and the switches leak tens of pA at 85 C. A summing node
+* also sees rhold across its Ci, and a CMC node rhold to each output, so the
+* decks set each hold to put the node back at its transient value
 * (2 vg - vout, 3 cmc - voutp - voutn). The holds make no noise.
-RH1P   VG1P   h1p    1G noisy=0
-RH1N   VG1N   h1n    1G noisy=0
-RHC1   CMC1   hc1    1G noisy=0
-RH2P   VG2P   h2p    1G noisy=0
-RH2N   VG2N   h2n    1G noisy=0
-RHC2   CMC2   hc2    1G noisy=0
+RH1P   VG1P   h1p    {rhold} noisy=0
+RH1N   VG1N   h1n    {rhold} noisy=0
+RHC1   CMC1   hc1    {rhold} noisy=0
+RH2P   VG2P   h2p    {rhold} noisy=0
+RH2N   VG2N   h2n    {rhold} noisy=0
+RHC2   CMC2   hc2    {rhold} noisy=0
 VH1P   h1p    0      {hold1p}
 VH1N   h1n    0      {hold1n}
 VHC1   hc1    0      {holdc1}
 VH2P   h2p    0      {hold2p}
 VH2N   h2n    0      {hold2n}
 VHC2   hc2    0      {holdc2}
-RCI1P  VG1N   V1P    1G noisy=0
-RCI1N  VG1P   V1N    1G noisy=0
-RCI2P  VG2N   V2P    1G noisy=0
-RCI2N  VG2P   V2N    1G noisy=0
-RCS1P  CMC1   V1P    1G noisy=0
-RCS1N  CMC1   V1N    1G noisy=0
-RCS2P  CMC2   V2P    1G noisy=0
-RCS2N  CMC2   V2N    1G noisy=0
+RCI1P  VG1N   V1P    {rhold} noisy=0
+RCI1N  VG1P   V1N    {rhold} noisy=0
+RCI2P  VG2N   V2P    {rhold} noisy=0
+RCI2N  VG2P   V2N    {rhold} noisy=0
+RCS1P  CMC1   V1P    {rhold} noisy=0
+RCS1N  CMC1   V1N    {rhold} noisy=0
+RCS2P  CMC2   V2P    {rhold} noisy=0
+RCS2N  CMC2   V2N    {rhold} noisy=0

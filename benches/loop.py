@@ -98,8 +98,8 @@ def settings(environ):
 def timing(fclk, dc_input):
     """RESET_N release (mid-swing), the expected first strobe, the last bit's sample and the stop time.
 
-    CLK starts rising at t = 0, so its edges cross mid-swing EDGE_S/2 after each
-    ramp starts. RESET_N is released a quarter period into CLK high for a negative
+    CLK starts high and its edges fall where a clock that rose at t = 0 would
+    have them, so they cross mid-swing EDGE_S/2 after each ramp starts. RESET_N is released a quarter period into CLK high for a negative
     input and into CLK low otherwise, so both halves of CLK are exercised.
     """
     period = 1 / fclk
@@ -148,7 +148,7 @@ def deck_text(setup):
         f"rvcm     vcm_source  vcm {R_SOURCE:g}",
         "",
         "* Clock and reset",
-        f"vclk     clk_source 0 pulse(0 {vdd:.6g} 0 {EDGE_S:g} {EDGE_S:g} {width:.9g} {period:.9g})",
+        f"vclk     clk_source 0 pulse({vdd:.6g} 0 {period / 2:.9g} {EDGE_S:g} {EDGE_S:g} {width:.9g} {period:.9g})",
         f"rclk     clk_source clk {R_SOURCE:g}",
         f"vreset   reset_source 0 pwl(0 0 {release - EDGE_S / 2:.9g} 0 {release + EDGE_S / 2:.9g} {vdd:.6g})",
         f"rreset   reset_source reset_n {R_SOURCE:g}",

@@ -4,14 +4,12 @@
 * ============================================================================
 .param vdd=1.2 vcm=0.6 vref=0.6 fclk=2.56e6
 .include integ1_fixture.inc
+.param refp_ac = 1
 
 * Quantizer input load on integ2
 CQP    V2P    VSS    20f
 CQN    V2N    VSS    20f
 
-* Noise input: REFP alone feeds Cs1 in phase 2, like the signal
-VNIN   refp_s refp_n dc 0 ac 1
-RRPN   refp_n 0      1T noisy=0
 
 * Cs1 from the capacitor corner, and the temperature in kelvin
 VCS1   cs1_v  0      {10*(100*cap_carea+1.6e-15)*1e12}
@@ -36,6 +34,8 @@ let x = 3*v(cmc2)[last] - v(v2p)[last] - v(v2n)[last]
 set gc2 = "$&x"
 let x = (v(v1p)[last] + v(v1n)[last])/2
 set tcm1 = "$&x"
+let x = v(v1p)[last] - v(v1n)[last]
+set tv1 = "$&x"
 alterparam hold1p = $g1p
 alterparam hold1n = $g1n
 alterparam holdc1 = $gc1
@@ -53,24 +53,25 @@ let x = v(tk_v)
 set tk = "$&x"
 let x = v(osr_v)
 set osr = "$&x"
-let op_v1_mv = 1000*abs(v(v1p) - v(v1n))
+let op_v1_mv = 1000*abs(v(v1p) - v(v1n) - $tv1)
 let op_cm_shift_mv = 1000*abs((v(v1p) + v(v1n))/2 - $tcm1)
 print op_v1_mv op_cm_shift_mv
 if op_v1_mv > 5
-  echo "Error: operating point puts v1 at $&op_v1_mv mV"
+  echo "Error: operating point moves v1 by $&op_v1_mv mV"
 end
 if op_cm_shift_mv > 10
   echo "Error: operating point moves the output common mode by $&op_cm_shift_mv mV"
 end
 
-* in-band part, 1 Hz to the band edge, referred to the input through Cs1
-noise v(v1p,v1n) vnin dec 20 1 10e3
-let x = inoise_total
+* The loop holds the summing nodes at minus the OTA's input noise, so their
+* noise is the OTA's (with the trim and bias currents at the folding nodes)
+* referred to its input. In the band it enters the charge directly, with the
+* small Cp/Cs1 term left out. Above the band the sampling folds it, so its
+* power is divided by the OSR. The REFP source is only the analysis's input.
+noise v(vg1n,vg1p) vrp dec 20 1 10e3
+let x = onoise_total
 set inband = "$&x"
-
-* OTA noise on the summing nodes at the end of phase 2 enters the charge
-* with unit weight, and sampling folds all of it into the Nyquist band
-noise v(vg1n,vg1p) vnin dec 20 1 1e10
+noise v(vg1n,vg1p) vrp dec 20 10e3 1e10
 let x = onoise_total
 set wide = "$&x"
 

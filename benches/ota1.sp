@@ -13,7 +13,7 @@ CQN    V2N    VSS    20f
 * phase 1 also holds the refresh capacitors
 VCI1   ci1_v  0      {40*(100*cap_carea+1.6e-15)*1e12}
 VCSNS2 csns2_v 0     {2*(100*cap_carea+1.6e-15)*1e12}
-VCSNS1 csns1_v 0     {2*(100*cap_carea+1.6e-15)*1e12 + 2*(25*cap_carea+0.8e-15)*1e12}
+VCSNS1 csns1_v 0     {2*(100*cap_carea+1.6e-15)*1e12 + 2*(49*cap_carea+1.12e-15)*1e12}
 
 * ----------------------------------------------------------------------------
 * Test currents
@@ -45,6 +45,8 @@ let x = 3*v(cmc2)[last] - v(v2p)[last] - v(v2n)[last]
 set gc2 = "$&x"
 let x = (v(v1p)[last] + v(v1n)[last])/2
 set tcm1 = "$&x"
+let x = v(v1p)[last] - v(v1n)[last]
+set tv1 = "$&x"
 alterparam hold1p = $g1p
 alterparam hold1n = $g1n
 alterparam holdc1 = $gc1
@@ -62,11 +64,11 @@ let x = v(csns1_v)*1e-12
 set csns1 = "$&x"
 let x = v(csns2_v)*1e-12
 set csns2 = "$&x"
-let op_v1_mv = 1000*abs(v(v1p) - v(v1n))
+let op_v1_mv = 1000*abs(v(v1p) - v(v1n) - $tv1)
 let op_cm_shift_mv = 1000*abs((v(v1p) + v(v1n))/2 - $tcm1)
 print op_v1_mv op_cm_shift_mv
 if op_v1_mv > 5
-  echo "Error: operating point puts v1 at $&op_v1_mv mV"
+  echo "Error: operating point moves v1 by $&op_v1_mv mV"
 end
 if op_cm_shift_mv > 10
   echo "Error: operating point moves the output common mode by $&op_cm_shift_mv mV"
@@ -76,7 +78,7 @@ end
 * output give the OTA's transconductance G, its output admittance Yo and
 * the summing node's admittance Yg, with Yf the feedback branch, so that
 * T = G Yf / (Yo Yg + Yf (Yo + Yg)). The same holds for the common-mode
-* loop through CMC1. The 1 Gohm holds sit in Yf.
+* loop through CMC1. The holds across Ci and to CMC1 sit in Yf.
 foreach st 2 1
   alterparam state = $st
   alterparam inject = 1
@@ -92,7 +94,7 @@ foreach st 2 1
   let voa = {$pa}.voa
   let vgb = v(vg1n) - v(vg1p)
   let vob = v(v1p) - v(v1n)
-  let yf = j(2*pi*frequency)*$ci + 1e-9
+  let yf = j(2*pi*frequency)*$ci + $&ghold
   let det = vga*vob - vgb*voa
   let ra = -yf*(voa - vga)
   let rb = 1 - yf*(vob - vgb)
@@ -125,9 +127,9 @@ foreach st 2 1
   let vcb = v(cmc1)
   let vob = (v(v1p) + v(v1n))/2
   if $st = 2
-    let yf = j(2*pi*frequency)*$csns2 + 2e-9
+    let yf = j(2*pi*frequency)*$csns2 + 2*$&ghold
   else
-    let yf = j(2*pi*frequency)*$csns1 + 2e-9
+    let yf = j(2*pi*frequency)*$csns1 + 2*$&ghold
   end
   let det = vca*vob - vcb*voa
   let ra = -yf*(voa - vca)
@@ -166,7 +168,7 @@ let vga = {$pa}.vga
 let voa = {$pa}.voa
 let vgb = v(vg1n) - v(vg1p)
 let vob = v(v1p) - v(v1n)
-let yf = j(2*pi*frequency)*$ci + 1e-9
+let yf = j(2*pi*frequency)*$ci + $&ghold
 let det = vga*vob - vgb*voa
 let ra = -yf*(voa - vga)
 let rb = 1 - yf*(vob - vgb)

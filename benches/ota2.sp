@@ -20,7 +20,7 @@ CBS    BS     VSS    100f
 * phase 1 also holds the refresh capacitors
 VCI2   ci2_v  0      {8*(100*cap_carea+1.6e-15)*1e12}
 VCSNS2 csns2_v 0     {2*(49*cap_carea+1.12e-15)*1e12}
-VCSNS1 csns1_v 0     {2*(49*cap_carea+1.12e-15)*1e12 + 2*(16*cap_carea+0.64e-15)*1e12}
+VCSNS1 csns1_v 0     {2*(49*cap_carea+1.12e-15)*1e12 + 2*(25*cap_carea+0.8e-15)*1e12}
 
 * ----------------------------------------------------------------------------
 * Test currents
@@ -85,7 +85,7 @@ end
 * output give the OTA's transconductance G, its output admittance Yo and
 * the summing node's admittance Yg, with Yf the feedback branch, so that
 * T = G Yf / (Yo Yg + Yf (Yo + Yg)). The same holds for the common-mode
-* loop through CMC2. The 1 Gohm holds sit in Yf.
+* loop through CMC2. The holds across Ci and to CMC2 sit in Yf.
 foreach st 2 1
   alterparam state = $st
   alterparam inject = 1
@@ -101,7 +101,7 @@ foreach st 2 1
   let voa = {$pa}.voa
   let vgb = v(vg2n) - v(vg2p)
   let vob = v(v2p) - v(v2n)
-  let yf = j(2*pi*frequency)*$ci + 1e-9
+  let yf = j(2*pi*frequency)*$ci + $&ghold
   let det = vga*vob - vgb*voa
   let ra = -yf*(voa - vga)
   let rb = 1 - yf*(vob - vgb)
@@ -134,9 +134,9 @@ foreach st 2 1
   let vcb = v(cmc2)
   let vob = (v(v2p) + v(v2n))/2
   if $st = 2
-    let yf = j(2*pi*frequency)*$csns2 + 2e-9
+    let yf = j(2*pi*frequency)*$csns2 + 2*$&ghold
   else
-    let yf = j(2*pi*frequency)*$csns1 + 2e-9
+    let yf = j(2*pi*frequency)*$csns1 + 2*$&ghold
   end
   let det = vca*vob - vcb*voa
   let ra = -yf*(voa - vca)

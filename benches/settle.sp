@@ -38,8 +38,9 @@ RINN   inn_s  INN    100
 * ----------------------------------------------------------------------------
 * Clock, reset, decision and trim
 * ----------------------------------------------------------------------------
-* CLK stops low after the falling edge at which reset is released
-VCLKN  clk_n  0      pulse(0 1 0 2n 2n {tper/2-2n} {tper})
+* CLK starts high, so the operating point has phase 1, and stops low after
+* the falling edge at which reset is released
+VCLKN  clk_n  0      pulse(1 0 {tper/2} 2n 2n {tper/2-2n} {tper})
 BCLK   clk_s  0      v = {vdd}*v(clk_n)*(time < {6.5*tper+10n} ? 1 : 0)
 RCLK   clk_s  CLK    50
 VRES   res_s  0      pwl(0 0 {trel} 0 {trel+2n} {vdd})

@@ -67,7 +67,11 @@ foreach ramp 1e-6 20e-6
   let out = out | (abs(v(xdut.vocm) - v(xdut.vocm)[last]) > 2e-3)
   let out = out | (abs(cm1 - cm1[last]) > 10e-3)
   let out = out | (abs(cm2 - cm2[last]) > 10e-3)
+  let tin = -1
   meas tran tin when out=0.5 cross=last
+  if tin < 0
+    echo "Error: no settling point after the $ramp s ramp"
+  end
   let x = (tin - $ramp)*1e6
   print x
   if x > $worst

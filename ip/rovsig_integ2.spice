@@ -58,8 +58,11 @@ XRGPN  VGN    RST    VCMI   VSS  sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p ps
 XRGPP  VGN    RSTB   VCMI   VDD  sg13_lv_pmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ reset only, low leakage
 XRGNN  VGP    RST    VCMI   VSS  sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ reset only, low leakage
 XRGNP  VGP    RSTB   VCMI   VDD  sg13_lv_pmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ reset only, low leakage
-XROUN  OUTP   RST    OUTN   VSS  sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ clears 1.2 pF in a cycle
-XROUP  OUTP   RSTB   OUTN   VDD  sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u $ mid-rail, with NMOS
+* The outputs are shorted, not tied to VOCM, because the weak VOCM divider
+* cannot sink the OTA's common-mode current. The common-mode feedback keeps
+* running through reset.
+XROUN  OUTP   RST    OUTN   VSS  sg13_lv_nmos w=1u  l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears 1.2 pF in a cycle
+XROUP  OUTP   RSTB   OUTN   VDD  sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mid-rail, with NMOS
 
 * ----------------------------------------------------------------------------
 * Capacitors: Cs2 4, Cd2 2 and Ci2 8 units a side

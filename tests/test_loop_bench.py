@@ -102,7 +102,7 @@ def test_deck(environ):
     assert values["cbs"] == ["bs", "0", "1e-13"]
 
     pulse = re.search(r"pulse\((.*)\)", " ".join(values["vclk"]))[1].split()
-    assert [float(word) for word in pulse] == pytest.approx([0, 1.2, 0, 2e-9, 2e-9, PERIOD_S / 2 - 2e-9, PERIOD_S])
+    assert [float(word) for word in pulse] == pytest.approx([1.2, 0, PERIOD_S / 2, 2e-9, 2e-9, PERIOD_S / 2 - 2e-9, PERIOD_S])
     release, _, _, stop = loop.timing(2.56e6, 0.38)
     ramp = [float(word) for word in re.search(r"pwl\((.*)\)", " ".join(values["vreset"]))[1].split()]
     assert ramp == pytest.approx([0, 0, release - 1e-9, 0, release + 1e-9, 1.2])

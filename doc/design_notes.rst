@@ -1,0 +1,115 @@
+=====================
+Rovsig Design Notes
+=====================
+
+1. Design failures
+==================
+
+Each note below records a failure met while the first cut was designed,
+with its cause and the fix that was carried into the design or the bench.
+
+1.1 Plain folded cascode short of gain
+--------------------------------------
+
+The first ota1 was a plain folded cascode. Its DC gain was 47 dB with
+L = 0.5 um cascodes and 54 dB with every device at 2 to 4 um, at tt. The lv
+NMOS reaches a gm ro of only 25 to 35 with the 0.2 V left for each device
+of the lower stack, while the PMOS devices reach 100 to 190. A loop model
+with integrator leakage showed that 54 dB gives a sinc3 error of 0.23 % of
+full scale at -0.43 FS, most of the 0.3 % allowed. Each NMOS cascode gate
+is now driven by a PMOS-input booster that holds its folding node at VBNC,
+which gives 65 dB at tt.
+
+1.2 Output common mode low at the slow corners
+----------------------------------------------
+
+With a fixed cascode bias 0.65 V below VDD, the PMOS sources of ota1 were
+squeezed at ss, and the output common mode sat 70 to 120 mV under VOCM. The
+PMOS cascode bias is now the gate of a narrow diode that carries the unit
+current, so the sources keep about 0.2 V at every corner.
+
+1.3 Sink current 22 % above its ratio
+-------------------------------------
+
+The folding sinks carried 57 uA where the mirror ratio gave 46 uA, which
+pinned CMC1 at its lower end. The bias diode was one 4 um finger and the
+sinks had 9 um fingers, and the kit's devices do not scale exactly with
+finger width. Every mirror now uses the finger width of its reference
+(4 um NMOS, 10 um PMOS).
+
+1.4 Operating point with 1 Tohm holds
+-------------------------------------
+
+The plan holds charge-defined nodes through 1 Tohm. In ngspice that equals
+the default gmin, and the PMOS gate leakage of the input pair is in the pA
+range, so the operating point either failed or put the summing nodes
+hundreds of mV away. The holds are 1 Gohm. A summing node then settles
+between its hold and the output through the 1 Gohm across Ci, so the decks
+set each hold to 2 vg - vout, and CMC nodes get 1 Gohm to each output with
+a hold of 3 cmc - voutp - voutn. The guard of each deck shows that the
+point matches the transient.
+
+1.5 Phase margin read from the OTA's own response
+-------------------------------------------------
+
+The first ota1 deck formed the loop gain from the response between the
+summing nodes and the outputs and read 42 and 33 degrees. That response
+contains the feedforward through Ci, a right-half-plane zero near
+gm1/(2 pi Ci), which is not part of the loop. The deck now makes two
+injections, into the summing nodes and into the outputs, solves for the
+OTA's transconductance and output admittance and the summing node's
+admittance, and forms the loop gain from them. The common-mode loop is
+taken the same way.
+
+1.6 Reset into the VOCM divider
+-------------------------------
+
+Tying the outputs to VOCM during reset let the OTA's common-mode current
+pull the 75 kohm divider from 0.6 V to 0.85 V. The outputs are again shorted
+to each other in reset, and the refresh capacitors of both CMFBs were made
+half the sense capacitance, so the common mode settles within about eight
+cycles.
+
+1.7 Noise referred through the reference input
+----------------------------------------------
+
+The first noise deck referred the .noise output to REFP through Cs1/Ci1.
+That treats the OTA as a continuous-time amplifier, which scales its noise
+by (Cs1 + Ci1 + Cp)/Cs1, and below 100 Hz the 1 Gohm holds took over the
+signal gain, so the estimate read 1.7 mV. The deck now takes the noise of
+the summing nodes, which the loop holds at minus the OTA's input noise.
+
+1.8 Trim step twice its design value
+------------------------------------
+
+The first trim units (2u/4u) gave a step of 1.04 mV at tt, because the
+input pair's gm is lower than assumed. The units are now 2u/6.5u, which
+gives 0.64 mV.
+
+1.9 Quantizer and clocks
+------------------------
+
+The table below lists the failures met on the quantizer and clock blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Netlist lines lost their device parameters.
+     - A ``*`` after a device is not a comment in ngspice.
+     - Inline comments use ``$``.
+   * - The quantizer had a few mV of offset.
+     - A NOR2 and a NOR3 loaded the two StrongARM outputs unequally.
+     - Both latch halves are NOR3 gates, the spare input of QB grounded.
+   * - The StrongARM failed its operating point at ss_cold.
+     - Its tail node floated between off devices.
+     - Reset clears the tail node as well.
+   * - A measure of the quantizer deck stopped the operating point.
+     - A ``par()`` expression in a measure.
+     - Plain vectors in the control section.
+   * - The top-plate lead came near its limit with the real clock load.
+     - Gate-chain delays move with process, supply and temperature.
+     - The gap and the lead are set by rppd/cap_cmim RC sections.

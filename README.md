@@ -1,0 +1,91 @@
+# Rovsig
+
+Rovsig is a second-order switched-capacitor delta-sigma modulator for the
+diagnostics channel of an optical transceiver, built as a hard macro on IHP
+SG13G2 with sg13_lv devices. It converts a differential input of up to
+0.6 V (full scale, FS) at a 0.6 V common mode into a bitstream at
+2.56 MHz, an oversampling ratio of 128 for a 10 kHz band, from a 1.08 to
+1.32 V supply over -40 to 85 C. A sinc3 decimator of decimation 64 turns
+the bitstream into 20-bit words.
+
+The loop is the Boser-Wooley second-order loop with delaying half-gain
+integrators and one 1-bit DAC that feeds both. Both integrator states are
+built at half that size so that the first integrator's swing fits the
+1.08 V supply. The quantizer sees only the sign of the second state, so the
+bits are exactly those of the half-gain loop. Its 1.4 pF sampling
+capacitors set the noise floor, and a 6-bit current trim on the first OTA's
+folding nodes removes the input offset in production.
+
+## 1. Block diagram
+
+The analog core, its clocking and the decimator are connected as below.
+
+```
+ INP,INN --> [integ1: TG switches, Cs1/Ci1, ota1] --v1--> [integ2: Cs2/Cd2/Ci2, ota2] --v2--> [quantizer] --> BS
+                 ^ trim currents   ^ DAC (REFP/REFN)               ^ DAC                            |
+              [trim]            [clocks: phases, DAC selects, strobe, reset] <--------- D -----------+
+              [bias: currents, VCMI, VOCM, start-up]          ^ CLK, RESET_N
+ BS --> [rovsig_sinc3 (SystemVerilog)] --> 20-bit words at 40 kHz
+```
+
+| Block | File | Contents |
+|---|---|---|
+| rovsig_bias | `ip/rovsig_bias.spice` | Beta-multiplier reference with rppd resistor and start-up, cascode biases, VCMI, VOCM and folding-node reference |
+| rovsig_ota1 | `ip/rovsig_ota1.spice` | Fully differential folded cascode, PMOS input, boosted NMOS cascodes, switched-capacitor CMFB |
+| rovsig_integ1 | `ip/rovsig_integ1.spice` | Transmission gates, Cs1 = 10 and Ci1 = 40 units a side, reset switches, ota1 |
+| rovsig_ota2 | `ip/rovsig_ota2.spice` | The same topology at a third of the current |
+| rovsig_integ2 | `ip/rovsig_integ2.spice` | Cs2 = 4, Cd2 = 2 and Ci2 = 8 units a side, reset switches, ota2 |
+| rovsig_quantizer | `ip/rovsig_quantizer.spice` | PMOS-input StrongARM latch, NOR SR latch, output buffer |
+| rovsig_clocks | `ip/rovsig_clocks.spice` | Non-overlapping phases, delayed phases, DAC selects, strobe, reset |
+| rovsig_trim | `ip/rovsig_trim.spice` | 6-bit binary-weighted steered current DAC |
+| rovsig | `ip/rovsig.spice` | Top level |
+| rovsig_sinc3 | `rtl/rovsig_sinc3.sv` | Sinc3 decimator, decimation 64, asynchronous active-low reset |
+
+One capacitor unit is a 10 x 10 um cap_cmim of about 152 fF.
+
+## 2. Pins
+
+The macro has the pins below. The test pins VG1P, VG1N, CMC1, VG2P, VG2N
+and CMC2 are left open in use.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | analog in | Signal, 0.6 V common mode, 0.6 V differential full scale |
+| REFP, REFN | analog in | 0.9 V and 0.3 V |
+| VCM | analog in | 0.6 V |
+| CLK | digital in | 2.56 MHz, 50 % duty cycle |
+| RESET_N | digital in | Active low, sampled on CLK falling edges |
+| TRIM5 to TRIM0 | digital in | Offset trim code, 32 is mid-scale |
+| BS | digital out | Bitstream, 1 means v2 >= 0, valid at CLK falling edges |
+| VG1P, VG1N, VG2P, VG2N | test | OTA inputs |
+| CMC1, CMC2 | test | Common-mode feedback control nodes |
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Sign-off
+
+The project needs `signoff`, the sign-off command of this design flow, on
+the PATH, with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit
+under `$PDK_ROOT`. `signoff run signoff/rovsig.toml` runs every bench at
+every corner of `signoff/rovsig.limits.toml` and judges each figure. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure is on the list in `signoff/pending`, which CI
+prints before the run.
+
+## 5. Commands
+
+On a fresh machine with the tools above, this runs the whole modulator on
+transistors at tt for a DC input of 0.07 FS and prints the decoded result:
+
+    make loop-tt
+
+This builds the decimator, runs the tests of the measurement code and then
+the whole sign-off, as CI does:
+
+    make check
+
+`bash .ci/run` installs the Python packages into `build/venv` first and
+then calls `make check`.
