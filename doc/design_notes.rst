@@ -43,11 +43,14 @@ finger width. Every mirror now uses the finger width of its reference
 The plan holds charge-defined nodes through 1 Tohm. In ngspice that equals
 the default gmin, and the PMOS gate leakage of the input pair is in the pA
 range, so the operating point either failed or put the summing nodes
-hundreds of mV away. The holds are 1 Gohm. A summing node then settles
-between its hold and the output through the 1 Gohm across Ci, so the decks
-set each hold to 2 vg - vout, and CMC nodes get 1 Gohm to each output with
-a hold of 3 cmc - voutp - voutn. The guard of each deck shows that the
-point matches the transient.
+hundreds of mV away. With 1 Gohm the point converged, but at ss_cold,
+ss_hot and ff_hot it still moved v1 by 6 to 16 mV or the common mode by
+17 mV, because the switches leak tens of pA. The holds are now 100 Mohm. A
+summing node settles between its hold and the output through the equal
+shunt across Ci, so the decks set each hold to 2 vg - vout, and CMC nodes
+get a shunt to each output with a hold of 3 cmc - voutp - voutn. The guard
+of each deck compares the point with the transient, and the loop-gain
+formulas include the shunts.
 
 1.5 Phase margin read from the OTA's own response
 -------------------------------------------------

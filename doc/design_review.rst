@@ -48,9 +48,12 @@ the first review, S1 from a second reading of the plan.
      - Switched-capacitor nodes have no DC path, so AC and noise decks take
        an undefined operating point with no error.
      - serious
-     - Summing nodes and CMFB nodes are test pins, held through 1 Tohm at
-       their values from a clocked transient, with 1 Tohm across each Ci.
-       The deck fails if v1 moves over 5 mV or a common mode over 10 mV.
+     - Summing nodes and CMFB nodes are test pins, held at their values
+       from a clocked transient, with a shunt across each Ci. The holds are
+       100 Mohm rather than the planned 1 Tohm, which equals ngspice's gmin
+       (see the design notes). The deck fails if the point moves v1 (v2 in
+       the ota2 deck) over 5 mV or a common mode over 10 mV from its
+       transient value.
      - The guards in ``benches/ota1.sp``, ``ota2.sp`` and ``noise.sp`` at
        every corner.
    * - R5
