@@ -22,7 +22,7 @@
 .param refp_ac = 0
 .param rhold = 100Meg
 .csparam ghold = {1/rhold}
-.csparam tstop_op = {24*tper-5n}
+.csparam tstop_op = {16*tper-5n}
 
 * ----------------------------------------------------------------------------
 * Supply and references

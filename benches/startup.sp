@@ -60,13 +60,13 @@ foreach ramp 1e-6 20e-6
   let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
   let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2
   let out = abs(v(xdut.vbp) - v(xdut.vbp)[last]) > 2e-3
-  let out = out | (abs(v(xdut.vbn) - v(xdut.vbn)[last]) > 2e-3)
-  let out = out | (abs(v(xdut.vbpc) - v(xdut.vbpc)[last]) > 2e-3)
-  let out = out | (abs(v(xdut.vbnc) - v(xdut.vbnc)[last]) > 2e-3)
-  let out = out | (abs(v(xdut.vcmi) - v(xdut.vcmi)[last]) > 2e-3)
-  let out = out | (abs(v(xdut.vocm) - v(xdut.vocm)[last]) > 2e-3)
-  let out = out | (abs(cm1 - cm1[last]) > 10e-3)
-  let out = out | (abs(cm2 - cm2[last]) > 10e-3)
+  let out = out + (abs(v(xdut.vbn) - v(xdut.vbn)[last]) > 2e-3)
+  let out = out + (abs(v(xdut.vbpc) - v(xdut.vbpc)[last]) > 2e-3)
+  let out = out + (abs(v(xdut.vbnc) - v(xdut.vbnc)[last]) > 2e-3)
+  let out = out + (abs(v(xdut.vcmi) - v(xdut.vcmi)[last]) > 2e-3)
+  let out = out + (abs(v(xdut.vocm) - v(xdut.vocm)[last]) > 2e-3)
+  let out = out + (abs(cm1 - cm1[last]) > 10e-3)
+  let out = out + (abs(cm2 - cm2[last]) > 10e-3)
   let tin = -1
   meas tran tin when out=0.5 cross=last
   if tin < 0
