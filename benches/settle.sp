@@ -96,7 +96,8 @@ let t = p2rise + 600e-9
 meas tran v1final find v1 at=$&t
 let error_pct = 100*abs(v1at180 - v1final)/abs(v1final - v1start)
 let step_v = v1final - v1start
+let step_abs_v = abs(step_v)
 let p2_width_ns = (p2norm_f - p2norm_r)*1e9
-print step_v p2_width_ns error_pct
+print step_v step_abs_v p2_width_ns error_pct
 .endc
 .end

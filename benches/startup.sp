@@ -46,34 +46,85 @@ XDUT   VDD VSS INP INN REFP REFN VCM CLK RESET_N TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 T
 CBS    BS     VSS    100f
 
 VTR    tramp_v 0     {tramp}
+VTP    tper_v 0      {tper}
 .save v(xdut.vbp) v(xdut.vbn) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vcmi) v(xdut.vocm)
-+     v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(tramp_v)
++     v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(tramp_v) v(tper_v)
 
 .control
+* The nodes are compared with their final values once a cycle, just before
+* CLK rises, so the switching ripple inside a cycle is not read as settling.
+* A measure that fails leaves its sample at 1e9, which counts as unsettled.
 set worst = 0
 foreach ramp 1e-6 20e-6
   alterparam tramp = $ramp
   reset
   let stop = $ramp + 12e-6
   tran 2n $&stop
-  let last = length(time) - 1
+  let period = v(tper_v)[0]
   let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
   let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2
-  let out = abs(v(xdut.vbp) - v(xdut.vbp)[last]) > 2e-3
-  let out = out + (abs(v(xdut.vbn) - v(xdut.vbn)[last]) > 2e-3)
-  let out = out + (abs(v(xdut.vbpc) - v(xdut.vbpc)[last]) > 2e-3)
-  let out = out + (abs(v(xdut.vbnc) - v(xdut.vbnc)[last]) > 2e-3)
-  let out = out + (abs(v(xdut.vcmi) - v(xdut.vcmi)[last]) > 2e-3)
-  let out = out + (abs(v(xdut.vocm) - v(xdut.vocm)[last]) > 2e-3)
-  let out = out + (abs(cm1 - cm1[last]) > 10e-3)
-  let out = out + (abs(cm2 - cm2[last]) > 10e-3)
-  let tin = -1
-  meas tran tin when out=0.5 cross=last
-  if tin < 0
-    echo "Error: no settling point after the $ramp s ramp"
+  let kend = floor(stop/period) - 1
+  let tend = kend*period - 20e-9
+  meas tran f1 find v(xdut.vbp) at=$&tend
+  meas tran f2 find v(xdut.vbn) at=$&tend
+  meas tran f3 find v(xdut.vbpc) at=$&tend
+  meas tran f4 find v(xdut.vbnc) at=$&tend
+  meas tran f5 find v(xdut.vcmi) at=$&tend
+  meas tran f6 find v(xdut.vocm) at=$&tend
+  meas tran f7 find cm1 at=$&tend
+  meas tran f8 find cm2 at=$&tend
+  let lastbad = 0
+  let k = 1
+  while k < kend
+    let tk = k*period - 20e-9
+    let s1 = 1e9
+    let s2 = 1e9
+    let s3 = 1e9
+    let s4 = 1e9
+    let s5 = 1e9
+    let s6 = 1e9
+    let s7 = 1e9
+    let s8 = 1e9
+    meas tran s1 find v(xdut.vbp) at=$&tk
+    meas tran s2 find v(xdut.vbn) at=$&tk
+    meas tran s3 find v(xdut.vbpc) at=$&tk
+    meas tran s4 find v(xdut.vbnc) at=$&tk
+    meas tran s5 find v(xdut.vcmi) at=$&tk
+    meas tran s6 find v(xdut.vocm) at=$&tk
+    meas tran s7 find cm1 at=$&tk
+    meas tran s8 find cm2 at=$&tk
+    let bad = 0
+    if abs(s1 - f1) > 2e-3
+      let bad = 1
+    end
+    if abs(s2 - f2) > 2e-3
+      let bad = 1
+    end
+    if abs(s3 - f3) > 2e-3
+      let bad = 1
+    end
+    if abs(s4 - f4) > 2e-3
+      let bad = 1
+    end
+    if abs(s5 - f5) > 2e-3
+      let bad = 1
+    end
+    if abs(s6 - f6) > 2e-3
+      let bad = 1
+    end
+    if abs(s7 - f7) > 10e-3
+      let bad = 1
+    end
+    if abs(s8 - f8) > 10e-3
+      let bad = 1
+    end
+    if bad > 0.5
+      let lastbad = k
+    end
+    let k = k + 1
   end
-  let x = (tin - $ramp)*1e6
-  print x
+  let x = ((lastbad + 1)*period - 20e-9 - $ramp)*1e6
+  print lastbad kend x
   if x > $worst
     set worst = "$&x"
   end

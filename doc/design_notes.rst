@@ -89,7 +89,36 @@ The first trim units (2u/4u) gave a step of 1.04 mV at tt, because the
 input pair's gm is lower than assumed. The units are now 2u/6.5u, which
 gives 0.64 mV.
 
-1.9 Quantizer and clocks
+1.9 Start-up bench conditions
+-----------------------------
+
+The first start-up deck combined its conditions with ``|`` and then with
+``>`` inside ``let``. ngspice rejects the first and reads a bare ``>`` as a
+redirection, so the deck either stopped or compared nothing. The deck now
+uses ``gt`` in ``let`` and ``>`` only in ``if``. It then read every run as
+settled 11.9 us after the ramp, because the common modes and VCMI ripple by
+more than the tolerance inside each cycle. The nodes are now compared with
+their final values once a cycle, just before CLK rises.
+
+1.10 Timestep too small at a CLK fall
+-------------------------------------
+
+Whole-chip transients stop now and then with "timestep too small" at a CLK
+falling edge, naming the node vdd. It was seen at 7.6 us and 38.9 us of two
+loop runs of an earlier netlist, at 12.7 us of a start-up run, and in the
+CI run of commit 8ffcea5 at 87.3 us of the tt loop run at -0.43 FS, while
+the other loop runs finished. A 0.1 fF cshunt on every node only moved the
+event: the tt run at 0.07 FS then stopped at 22.46 us. That run stopped at
+the same time point when it was repeated, so the event is repeatable for a
+given deck. At the failing point CLK is falling through 0.8 V, the clock
+input inverter has just started to switch, and the transmission gates of
+the reset flip-flop sit with almost no voltage across them. The cause is
+not found yet, and the loop rows stay open. The clock block's operating
+point with CLK low also needed gmin stepping, so every bench starts with
+CLK high, and the ss_cold loop run at -0.43 FS still fails its operating
+point.
+
+1.11 Quantizer and clocks
 ------------------------
 
 The table below lists the failures met on the quantizer and clock blocks.

@@ -103,5 +103,63 @@ the first review, S1 from a second reading of the plan.
 2. CI time
 ==========
 
-The table below gives the CPU time of one run of each bench at tt.
+The table below gives the CPU time of one run of each bench at tt and the
+runs that one sign-off makes. The mismatch rows run their 20 samples at tt
+only. The deck benches were timed as the user time of ``signoff sim
+signoff/rovsig.toml BENCH --corner tt`` (trim with ``--samples 0``). The
+loop and start-up times are the CPU times that ``ps`` showed for their
+ngspice processes in the CI run of commit 8ffcea5. Its tt loop runs were
+not sampled, so the loop figure is that of the ss_hot run at 0.38 FS. The
+trim_drift figure is half the user time of ``signoff sim ... trim_drift
+--corner tt --samples 2``. The whole CI run of commit 8ffcea5 took 82 minutes (4939 s)
+on 8 cores, with other runs sharing them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 20
+
+   * - Bench
+     - Runs
+     - CPU-min each
+     - CPU-min
+   * - loop
+     - 12
+     - 29.5 (ss_hot run)
+     - 354
+   * - trim
+     - 4 + 20 samples
+     - 1.35
+     - 32
+   * - trim_drift
+     - 20 samples
+     - 2.3
+     - 47
+   * - startup
+     - 4
+     - 8.0
+     - 32
+   * - ota1
+     - 4
+     - 0.82
+     - 3.3
+   * - ota2
+     - 4
+     - 1.1
+     - 4.4
+   * - noise
+     - 4
+     - 0.91
+     - 3.6
+   * - settle
+     - 4
+     - 1.36
+     - 5.4
+   * - quantizer
+     - 4
+     - 0.64
+     - 2.6
+   * - Total
+     - 
+     - 
+     - 484
 
