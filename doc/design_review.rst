@@ -98,7 +98,10 @@ the first review, S1 from a second reading of the plan.
      - CLK low is stretched to 650 ns in the measured cycle, the step is the
        largest of the loop (x = -0.5 FS with D = 1) and the 180 ns value is
        compared with the value at 600 ns, in % of the step.
-     - ``settling`` at every corner (``benches/settle.sp``).
+     - ``settling`` at every corner (``benches/settle.sp``), worst
+       0.018 % at ss_hot in the CI run of commit 8ffcea5, and the
+       project's own row ``settle_step``, which needs a v1 step of at least
+       0.2 V (0.224 V at every corner).
 
 2. CI time
 ==========
