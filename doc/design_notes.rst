@@ -112,8 +112,13 @@ event: the tt run at 0.07 FS then stopped at 22.46 us. That run stopped at
 the same time point when it was repeated, so the event is repeatable for a
 given deck. At the failing point CLK is falling through 0.8 V, the clock
 input inverter has just started to switch, and the transmission gates of
-the reset flip-flop sit with almost no voltage across them. The cause is
-not found yet, and the loop rows stay open. The clock block's operating
+the reset flip-flop sit with almost no voltage across them. In another
+failing run the internal node of XRG1, the rppd resistor of the clocks' gap
+delay, moved most in the last step, and the operating points of the clock
+block print warnings that the rppd resistors of the gap and lead delays
+(XRG1, XRL1, XRL2) take more than the r3_cmc vmax between their internal
+nodes and the body. Those resistors are the first suspect. The cause is not
+proven yet, and the loop rows stay open. The clock block's operating
 point with CLK low also needed gmin stepping, so every bench starts with
 CLK high, and the ss_cold loop run at -0.43 FS still fails its operating
 point.
