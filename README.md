@@ -28,6 +28,8 @@ The analog core, its clocking and the decimator are connected as below.
  BS --> [rovsig_sinc3 (SystemVerilog)] --> 20-bit words at 40 kHz
 ```
 
+The table below lists each block and its file.
+
 | Block | File | Contents |
 |---|---|---|
 | rovsig_bias | `ip/rovsig_bias.spice` | Beta-multiplier reference with rppd resistor and start-up, cascode biases, VCMI, VOCM and folding-node reference |
