@@ -117,11 +117,16 @@ failing run the internal node of XRG1, the rppd resistor of the clocks' gap
 delay, moved most in the last step, and the operating points of the clock
 block print warnings that the rppd resistors of the gap and lead delays
 (XRG1, XRL1, XRL2) take more than the r3_cmc vmax between their internal
-nodes and the body. Those resistors are the first suspect. The cause is not
-proven yet, and the loop rows stay open. The clock block's operating
-point with CLK low also needed gmin stepping, so every bench starts with
-CLK high, and the ss_cold loop run at -0.43 FS still fails its operating
-point.
+nodes and the body. With those four resistors replaced by ideal ones the tt
+run at 0.38 FS still stopped, at 10.7 us, so they are not the cause.
+Nor is the tolerance a cure. With reltol 1e-3 in place of 1e-4 the tt run
+at -0.43 FS finished once (0.055 % FS), but in a run of all twelve loop
+decks six had stopped when it was ended after ten minutes (the three
+ff_hot runs, two ss_cold runs in the transient and the ss_cold run at
+-0.43 FS at its operating point), so the loop bench keeps 1e-4. Runs with
+method=trap were ended unfinished. The clock block's operating point with
+CLK low also needed gmin stepping, so every bench starts with CLK high, and
+the ss_cold loop run at -0.43 FS still fails its operating point.
 
 1.11 Quantizer and clocks
 ------------------------
