@@ -57,10 +57,10 @@ XBMN   GBN    BDN    VSS    VSS  sg13_lv_nmos w=3u   l=1u   ng=1  as=1.02p ad=1.
 * Sense capacitors hold OUTP/OUTN - CMC. The refresh capacitors charge to
 * VOCM - VBN in phase 2 and join the sense capacitors in phase 1, while the
 * integrator only holds, so the refresh steps stay out of the settling phase.
-XCSP   OUTP   CMC    cap_cmim w=10u l=10u
-XCSN   OUTN   CMC    cap_cmim w=10u l=10u
-XCRP   RTP    RBP    cap_cmim w=7u  l=7u
-XCRN   RTN    RBN    cap_cmim w=7u  l=7u
+XCSP   OUTP   CMC    cap_cmim w=10u l=10u $ one unit, a small load beside Ci1
+XCSN   OUTN   CMC    cap_cmim w=10u l=10u $ one unit, a small load beside Ci1
+XCRP   RTP    RBP    cap_cmim w=7u  l=7u  $ half the sense cap, CM settles in about 8 cycles
+XCRN   RTN    RBN    cap_cmim w=7u  l=7u  $ half the sense cap, CM settles in about 8 cycles
 XS1PN  RTP    P1     OUTP   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1PP  RTP    P1B    OUTP   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1NN  RTN    P1     OUTN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG

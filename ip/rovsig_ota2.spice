@@ -53,10 +53,10 @@ XBMN   GBN    BDN    VSS    VSS  sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p p
 * Sense capacitors hold OUTP/OUTN - CMC. The refresh capacitors charge to
 * VOCM - VBN in phase 2 and join the sense capacitors in phase 1, while the
 * integrator only holds, so the refresh steps stay out of the settling phase.
-XCSP   OUTP   CMC    cap_cmim w=7u l=7u
-XCSN   OUTN   CMC    cap_cmim w=7u l=7u
-XCRP   RTP    RBP    cap_cmim w=5u  l=5u
-XCRN   RTN    RBN    cap_cmim w=5u  l=5u
+XCSP   OUTP   CMC    cap_cmim w=7u l=7u  $ half a unit, beside the 1.2 pF Ci2
+XCSN   OUTN   CMC    cap_cmim w=7u l=7u  $ half a unit, beside the 1.2 pF Ci2
+XCRP   RTP    RBP    cap_cmim w=5u  l=5u  $ half the sense cap, as in ota1
+XCRN   RTN    RBN    cap_cmim w=5u  l=5u  $ half the sense cap, as in ota1
 XS1PN  RTP    P1     OUTP   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1PP  RTP    P1B    OUTP   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1NN  RTN    P1     OUTN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
