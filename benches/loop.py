@@ -24,6 +24,10 @@ DECK       = "loop.sp"
 LOG        = "loop.log"
 BITS       = 256
 EDGE_S     = 2e-9
+EDGE_STEPS = 10
+GUARD_S    = 20e-9
+GUARD_STEP = 0.5e-9
+MAX_STEP_S = 5e-9
 RELEASE_S  = 1e-6
 TRIM_CODE  = 32
 R_SUPPLY   = 0.5
@@ -116,13 +120,44 @@ def timing(fclk, dc_input):
 
 
 # ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+def ramp(start, low, high):
+    """A linear edge of EDGE_S from low to high, as EDGE_STEPS equal segments."""
+    return [(start + EDGE_S * k / EDGE_STEPS, low + (high - low) * k / EDGE_STEPS) for k in range(EDGE_STEPS + 1)]
+
+
+def guard(end, level):
+    """Corners at a held level after an edge, while the clock chain and the quantizer switch."""
+    steps = round(GUARD_S / GUARD_STEP)
+    return [(end + GUARD_STEP * k, level) for k in range(1, steps + 1)]
+
+
+def clock_points(vdd, period, stop):
+    """CLK starts high, falls at (k + 1/2) periods and rises at whole periods, until stop."""
+    points = [(0.0, vdd)]
+    fall = period / 2
+    while fall < stop:
+        rise = fall + period / 2
+        points += ramp(fall, vdd, 0.0) + guard(fall + EDGE_S, 0.0)
+        points += ramp(rise, 0.0, vdd) + guard(rise + EDGE_S, vdd)
+        fall += period
+    return points
+
+
+def pwl(points, per_line=6):
+    pairs = [f"{time:.12g} {level:.6g}" for time, level in points]
+    lines = [" ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 def deck_text(setup):
     vdd, vcm, vref, x = setup.vdd, setup.vcm, setup.vref, setup.dc_input
     period = 1 / setup.fclk
     release, _, _, stop = timing(setup.fclk, x)
-    width = period / 2 - EDGE_S
     trims = [(TRIM_CODE >> bit) & 1 for bit in range(5, -1, -1)]
 
     lines = [
@@ -148,9 +183,14 @@ def deck_text(setup):
         f"rvcm     vcm_source  vcm {R_SOURCE:g}",
         "",
         "* Clock and reset",
-        f"vclk     clk_source 0 pulse({vdd:.6g} 0 {period / 2:.9g} {EDGE_S:g} {EDGE_S:g} {width:.9g} {period:.9g})",
+        "* Every ramp is cut into segments, and CLK holds extra corners for 20 ns after",
+        "* each edge, so the step stays short while the inputs cross the first gates'",
+        "* thresholds and the clock chain and latches switch. ngspice restarts a rejected",
+        "* step of the kit's OSDI devices from the diverged iterate, so one long step",
+        "* across a latch's switching point ends the run.",
+        f"vclk     clk_source 0 {pwl(clock_points(vdd, period, stop))}",
         f"rclk     clk_source clk {R_SOURCE:g}",
-        f"vreset   reset_source 0 pwl(0 0 {release - EDGE_S / 2:.9g} 0 {release + EDGE_S / 2:.9g} {vdd:.6g})",
+        f"vreset   reset_source 0 {pwl([(0.0, 0.0)] + ramp(release - EDGE_S / 2, 0.0, vdd))}",
         f"rreset   reset_source reset_n {R_SOURCE:g}",
         "",
         f"* Trim code {TRIM_CODE}",
@@ -165,13 +205,19 @@ def deck_text(setup):
         "xdut vdd 0 inp inn refp refn vcm clk reset_n trim5 trim4 trim3 trim2 trim1 trim0 bs",
         "+ vg1p vg1n cmc1 vg2p vg2n cmc2 rovsig",
         "",
+        "* The operating point starts with gmin stepping. A first plain Newton pass that",
+        "* diverges leaves the OSDI devices at its last iterate, and the ss_cold point",
+        "* at -0.43 FS then failed every later method.",
+        ".option noopiter",
         f".save {SAVED}",
-        f".tran 1n {stop:.9g}",
+        f".tran 1n {stop:.9g} 0 {MAX_STEP_S:g}",
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "* Corners leave time points closer than ten digits apart.",
+        "set numdgt=16",
         f"wrdata {WAVEFORM} {SAVED}",
         "quit",
         ".endc",

@@ -113,33 +113,48 @@ corners), because the common modes and VCMI ripple by
 more than the tolerance inside each cycle. The nodes are now compared with
 their final values once a cycle, just before CLK rises.
 
-1.10 Timestep too small at a CLK fall
--------------------------------------
+1.10 Timestep too small at the input edges
+------------------------------------------
 
-Whole-chip transients stop now and then with "timestep too small" at a CLK
-falling edge, naming the node vdd. It was seen at 7.6 us and 38.9 us of two
-loop runs of an earlier netlist (``signoff sim`` of loop at tt), at 12.7 us
-of a start-up run (``signoff sim`` of startup at tt), and in the CI run of
-commit 8ffcea5 at 87.3 us of the tt loop run at -0.43 FS, while the other
-loop runs finished. The experiments below ran on scratch copies of the CI
-loop decks. A 0.1 fF cshunt on every node only moved the event: the tt run at 0.07 FS then stopped at 22.46 us. That run stopped at
-the same time point when it was repeated, so the event is repeatable for a
-given deck. At the failing point CLK is falling through 0.8 V, the clock
-input inverter has just started to switch, and the transmission gates of
-the reset flip-flop sit with almost no voltage across them. The operating
-points of the clock block print warnings that the rppd resistors of the gap
-and lead delays (XRG1, XRL1, XRL2) take more than the r3_cmc vmax between
-their internal nodes and the body. With the four delay resistors replaced
-by ideal ones the tt run at 0.38 FS still stopped, at 10.7 us, so they are
-not the cause.
-Nor is the tolerance a cure. With reltol 1e-3 in place of 1e-4 the tt run
-at -0.43 FS finished once (0.055 % FS), but in a run of all twelve loop
-decks six had stopped when it was ended after ten minutes (the three
-ff_hot runs, two ss_cold runs in the transient and the ss_cold run at
--0.43 FS at its operating point), so the loop bench keeps 1e-4. Runs with
-method=trap were ended unfinished. The clock block's operating point with
-CLK low also needed gmin stepping, so every bench starts with CLK high, and
-the ss_cold loop run at -0.43 FS still fails its operating point.
+Whole-loop transients stopped now and then with "timestep too small",
+naming the node vdd. The CI run of commit 8ffcea5 stopped at 87.3 us of
+the tt run at -0.43 FS. With the largest step raised from 1 ns to 5 ns,
+four of six tt runs stopped (scratch copies of the loop deck of commit
+b275943 at -0.43, -0.21, -0.1, 0.07, 0.2 and 0.38 FS), two of them at
+1.27 us while RESET_N rose. The node named says little, because ngspice
+names the first node that fails its convergence test and vdd is the
+deck's first free node. Tolerances and a 20 pF capacitor on vdd only moved
+the stop, and a KLU solver and 100 iterations a time point (ITL4) left it
+where it was.
+
+The cause was found on the 1.27 us case, a 15 s run, with a preloaded
+library kept outside the repository. It records the solution vector that
+each PSP evaluation receives and traps the first invalid floating-point
+operation. The failing step was 0.8 ns long and started while RESET_N
+ramped through 0.36 V. The reset flip-flop switched inside it, and Newton
+did not converge within the iteration limit. ngspice cut the step by eight,
+but started the shorter step from the last iterate of the rejected one, not
+from the accepted point. Its built-in devices predict their voltages from
+the accepted points after a rejection, while the kit's PSP and r3_cmc
+models are OSDI devices that read the node voltages as they stand, and PSP
+limits no junction. The iterates of the shorter step reached 5 kV, PSP
+returned NaN, and every shorter step then failed. The 87.3 us and 22.5 us
+stops came from a step of 0.36 ns taken as CLK fell through 0.8 V, and a
+later stop at ss_cold (5.48 us at 0.38 FS) from a 0.56 ns step across the
+quantizer's regeneration 11 ns after a CLK rise.
+
+The loop bench now cuts every 2 ns ramp of CLK and RESET_N into ten
+segments and gives CLK a corner every 0.5 ns for 20 ns after each edge.
+Each corner is a breakpoint, after which ngspice shortens the step and
+restarts with first-order integration, so no step near a switching latch
+is much longer than the corner spacing. The edges stay linear 2 ns ramps through
+50 ohm. The largest step elsewhere is 5 ns. The operating point at ss_cold
+and -0.43 FS had failed every method for the same reason, after a first
+plain Newton pass diverged, so the loop deck starts with gmin stepping
+(``noopiter``). With the ramps cut alone, the six runs at tt (-0.43, -0.21,
+0.07 FS), ss_cold (-0.43, 0.07 FS) and ff_hot (-0.43, 0.38 FS) that were
+tried finished, and the ss_cold run at 0.38 FS stopped at 5.48 us, which
+the corners after each edge removed.
 
 1.11 Quantizer and clocks
 -------------------------

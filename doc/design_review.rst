@@ -8,7 +8,8 @@ Rovsig Design Review Record
 The plan was reviewed before design work by reviewers who worked concrete
 cases through it. The table below keeps each finding, the fix carried into
 the design and the test or run that covers it. Findings R1 to R9 come from
-the first review, S1 from a second reading of the plan.
+the first review, S1 from a second reading of the plan and F5 from the
+review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +103,19 @@ the first review, S1 from a second reading of the plan.
        0.018 % at ss_hot in the CI run of commit 8ffcea5, and the
        project's own row ``settle_step``, which needs a v1 step of at least
        0.2 V (0.224 V at every corner).
+   * - F5
+     - Whole-loop runs stop with "timestep too small" at node vdd (the tt
+       run at -0.43 FS at 87.3 us), and the ss_cold run at -0.43 FS fails
+       its operating point, so the loop rows have no value.
+     - serious
+     - A step across a switching latch is rejected, and ngspice restarts
+       the kit's OSDI devices from the diverged iterate (design notes,
+       note 1.10). The loop bench cuts the CLK and RESET_N ramps into
+       0.2 ns segments and holds a CLK corner every 0.5 ns for 20 ns after
+       each edge, and its operating point starts with gmin stepping.
+     - The 12 loop runs of the sign-off (``loop_typical``, ``loop``,
+       ``power``) and scratch runs of the loop deck at eight more inputs
+       and corners, named in note 1.10.
 
 2. CI time
 ==========

@@ -6,6 +6,7 @@ import importlib.util
 import re
 import stat
 
+import numpy as np
 import pytest
 
 from conftest import PERIOD_S, ROOT, write_record
@@ -82,6 +83,19 @@ def _cards(text):
     return [line for line in text.splitlines() if line and not line.startswith("*")]
 
 
+def _pwl(text, name):
+    """The (time, level) corners of a source's pwl(), continuation lines included."""
+    card = re.search(rf"^{name} .*?pwl\((.*?)\)", text, re.M | re.S)[1]
+    words = [float(word) for word in card.replace("\n+", " ").split()]
+    return list(zip(words[0::2], words[1::2]))
+
+
+def _level(points, time):
+    times, levels = zip(*points)
+    assert list(times) == sorted(times)
+    return float(np.interp(time, times, levels))
+
+
 def test_deck(environ):
     setup = loop.settings(environ)
     text = loop.deck_text(setup)
@@ -101,21 +115,41 @@ def test_deck(environ):
     assert [values[f"rtrim{bit}"][1] for bit in range(5, -1, -1)] == ["vdd", "0", "0", "0", "0", "0"]
     assert values["cbs"] == ["bs", "0", "1e-13"]
 
-    pulse = re.search(r"pulse\((.*)\)", " ".join(values["vclk"]))[1].split()
-    assert [float(word) for word in pulse] == pytest.approx([1.2, 0, PERIOD_S / 2, 2e-9, 2e-9, PERIOD_S / 2 - 2e-9, PERIOD_S])
     release, _, _, stop = loop.timing(2.56e6, 0.38)
-    ramp = [float(word) for word in re.search(r"pwl\((.*)\)", " ".join(values["vreset"]))[1].split()]
-    assert ramp == pytest.approx([0, 0, release - 1e-9, 0, release + 1e-9, 1.2])
+    clock = _pwl(text, "vclk")
+    assert clock[0] == (0.0, 1.2)
+    assert clock[-1][0] >= stop
+    assert _level(clock, PERIOD_S / 2 - 1e-12) == pytest.approx(1.2)
+    assert _level(clock, PERIOD_S / 2 + 1e-9) == pytest.approx(0.6)
+    assert _level(clock, PERIOD_S / 2 + 2e-9) == pytest.approx(0.0)
+    assert _level(clock, PERIOD_S + 1e-9) == pytest.approx(0.6)
+    assert _level(clock, 3 * PERIOD_S / 4) == pytest.approx(0.0)
+    assert _level(clock, 5 * PERIOD_S / 4) == pytest.approx(1.2)
+    segments = [later[0] - earlier[0] for earlier, later in zip(clock, clock[1:]) if later[1] != earlier[1]]
+    assert max(segments) == pytest.approx(2e-9 / loop.EDGE_STEPS)
+    after_fall = [time for time, _ in clock if PERIOD_S / 2 + 2e-9 < time < PERIOD_S]
+    assert after_fall[0] == pytest.approx(PERIOD_S / 2 + 2e-9 + loop.GUARD_STEP)
+    assert after_fall[-1] == pytest.approx(PERIOD_S / 2 + 2e-9 + loop.GUARD_S)
+    assert max(b - a for a, b in zip(after_fall, after_fall[1:])) == pytest.approx(loop.GUARD_STEP)
+    assert ".option noopiter" in cards
+    reset = _pwl(text, "vreset")
+    assert reset[0] == (0.0, 0.0)
+    assert _level(reset, release - 1e-9 - 1e-12) == pytest.approx(0.0)
+    assert _level(reset, release) == pytest.approx(0.6)
+    assert reset[-1] == pytest.approx((release + 1e-9, 1.2))
 
-    instance = " ".join(card.lstrip("+ ") for card in cards if card.startswith(("xdut", "+")))
+    start = next(index for index, card in enumerate(cards) if card.startswith("xdut"))
+    end = next(index for index in range(start + 1, len(cards)) if not cards[index].startswith("+"))
+    instance = " ".join(card.lstrip("+ ") for card in cards[start:end])
     assert instance.split() == ["xdut", "vdd", "0", "inp", "inn", "refp", "refn", "vcm", "clk", "reset_n",
                                 "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "bs",
                                 "vg1p", "vg1n", "cmc1", "vg2p", "vg2n", "cmc2", "rovsig"]
 
     assert ".save v(clk) v(reset_n) v(bs) v(vdd) i(vsupply)" in cards
-    assert float(next(card for card in cards if card.startswith(".tran")).split()[2]) == pytest.approx(stop)
+    tran = next(card for card in cards if card.startswith(".tran")).split()
+    assert [float(word) for word in tran[2:]] == pytest.approx([stop, 0, loop.MAX_STEP_S])
     control = cards[cards.index(".control"):]
-    assert control == [".control", "set wr_singlescale", "set wr_vecnames", "run",
+    assert control == [".control", "set wr_singlescale", "set wr_vecnames", "run", "set numdgt=16",
                        "wrdata loop.wrdata v(clk) v(reset_n) v(bs) v(vdd) i(vsupply)", "quit", ".endc", ".end"]
 
 
