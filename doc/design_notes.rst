@@ -153,8 +153,16 @@ and -0.43 FS had failed every method for the same reason, after a first
 plain Newton pass diverged, so the loop deck starts with gmin stepping
 (``noopiter``). With the ramps cut alone, the six runs at tt (-0.43, -0.21,
 0.07 FS), ss_cold (-0.43, 0.07 FS) and ff_hot (-0.43, 0.38 FS) that were
-tried finished, and the ss_cold run at 0.38 FS stopped at 5.48 us, which
-the corners after each edge removed.
+tried finished, and the ss_cold run at 0.38 FS stopped at 5.48 us. With
+the corners after each edge as well, that run and four more at tt (-0.3,
+-0.1, 0.2 and 0.3 FS) finished, within 0.063 % FS, and so did all twelve
+loop runs of the CI run of commit 004980e, within 0.085 % FS.
+
+The largest step of 5 ns was judged against 1 ns on the same bench at tt.
+The decoded results at -0.43, 0.07 and 0.38 FS were -0.429466, 0.070488 and
+0.380356 FS with 1 ns (scratch runs) and -0.429466, 0.070503 and 0.380356 FS
+with 5 ns (the CI run), and power agreed within 0.01 %. The 5 ns step saves
+only about 13 % here, because the corners after each edge set most steps.
 
 1.11 Quantizer and clocks
 -------------------------

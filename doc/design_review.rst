@@ -123,13 +123,16 @@ review of the first cut.
 The table below gives the CPU time of one run of each bench at tt and the
 runs that one sign-off makes. The mismatch rows run their 20 samples at tt
 only. The deck benches were timed as the user time of ``signoff sim
-signoff/rovsig.toml BENCH --corner tt`` (trim with ``--samples 0``). The
-loop and start-up times are the CPU times that ``ps`` showed for their
-ngspice processes in the CI run of commit 8ffcea5. Its tt loop runs were
-not sampled, so the loop figure is that of the ss_hot run at 0.38 FS. The
-trim_drift figure is half the user time of ``signoff sim ... trim_drift
---corner tt --samples 2``. The whole CI run of commit 8ffcea5 took 82 minutes (4939 s)
-on 8 cores, with other runs sharing them.
+signoff/rovsig.toml BENCH --corner tt`` (trim with ``--samples 0``), and
+the start-up time is the CPU time that ``ps`` showed for its ngspice
+processes in the CI run of commit 8ffcea5. The trim_drift figure is half
+the user time of ``signoff sim ... trim_drift --corner tt --samples 2``.
+The loop figure is the CPU time that ``ps`` showed for the tt loop runs of
+the CI run of commit 004980e, shortly before they ended. That run
+(``bash .ci/run`` in a fresh clone) took 73 minutes (4399 s) and 514
+CPU-minutes on 8 cores. CI aims at 30 minutes and 180 CPU-minutes, which
+this misses, and on 2 cores the same run would exceed CI's 120-minute
+limit.
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +144,8 @@ on 8 cores, with other runs sharing them.
      - CPU-min
    * - loop
      - 12
-     - 29.5 (ss_hot run)
-     - 354
+     - 26
+     - 312
    * - trim
      - 4 + 20 samples
      - 1.35
@@ -175,8 +178,8 @@ on 8 cores, with other runs sharing them.
      - 4
      - 0.64
      - 2.6
-   * - Total
+   * - Total of the benches
      - 
      - 
-     - 484
+     - 442
 

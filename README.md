@@ -65,36 +65,39 @@ and CMC2 are left open in use.
 
 ## 3. Results
 
-The figures below come from the sign-off run of CI on commit 8ffcea5
-(`signoff run signoff/rovsig.toml`, 2026-12-23), on the schematics with
-junction areas and estimated wire loads. Worst is over the corners tt,
-ss_cold, ss_hot and ff_hot unless the row names one. The settling step row
-and the start-up figures come from `signoff sim` runs of the same benches
-at all four corners after two deck fixes, named in the last column.
+The figures below come from the sign-off run of CI on commit 004980e
+(`bash .ci/run` in a fresh clone with an empty HOME, `signoff run
+signoff/rovsig.toml`, 2026-12-23), on the schematics with junction areas
+and estimated wire loads. Worst is over the corners tt, ss_cold, ss_hot and
+ff_hot unless the row names one. Every offset row is taken before or after
+trim as its name says.
 
-| Row | Limit | Figure (worst) | Status | Run |
-|---|---|---|---|---|
-| loop_typical, error at tt (0.07 and 0.38 FS) | 0.3 % FS | 0.053 % FS | open: the -0.43 FS run stopped | CI |
-| loop, error at every corner (10 runs that finished) | 0.3 % FS | 0.088 % FS (ss_hot, -0.43 FS) | open: the tt and ss_cold runs at -0.43 FS stopped | CI |
-| power at tt (0.07 and 0.38 FS) | 0.8 mW | 0.281 mW | open: one tt run stopped | CI |
-| ota1_gain | 60 dB | 61.0 dB (ss_hot) | met | CI |
-| ota1_phase_margin | 60 deg | 75.4 deg (ss_cold) | met | CI |
-| ota1_cm_phase_margin | 45 deg | 76.0 deg (ss_cold) | met | CI |
-| ota2_phase_margin | 60 deg | 73.6 deg (ff_hot) | met | CI |
-| ota2_cm_phase_margin | 45 deg | 70.3 deg (ss_cold) | met | CI |
-| settling | 0.1 % | 0.018 % (ss_hot) | met | CI |
-| settle_step (own row) | 0.2 V | 0.224 V | met | `signoff sim ... settle`, all corners |
-| noise (estimate from .noise plus kT/C) | 15 uVrms | 39.6 uVrms (ss_hot) | open | CI |
-| offset_trimmed, 20 samples at tt | 0.5 mV | 0.305 mV | met | CI |
-| offset_sigma before trim, 20 samples | reported | 1.87 mV | reported | CI |
-| trim_range | 15 mV | 15.2 mV (ss_cold) | met | CI |
-| offset_drift (stretch), 19 of 20 samples | 1.5 mV | 0.92 mV | stretch, sample 10 failed its operating point | CI |
-| startup | 10 us | 10.3 us (ss_cold) | open | `signoff sim ... startup`, all corners |
-| quantizer_decision (own row) | 20 ns | 4.26 ns (ss_cold) | met | CI |
+| Row | Limit | Figure (worst) | Status |
+|---|---|---|---|
+| loop_typical, error at tt (-0.43, 0.07 and 0.38 FS) | 0.3 % FS | 0.053 % FS (-0.43 FS) | met |
+| loop, error at every corner | 0.3 % FS | 0.085 % FS (ss_hot, -0.43 FS) | met |
+| power at tt | 0.8 mW | 0.281 mW | met |
+| ota1_gain | 60 dB | 61.0 dB (ss_hot) | met |
+| ota1_phase_margin | 60 deg | 75.4 deg (ss_cold) | met |
+| ota1_cm_phase_margin | 45 deg | 76.0 deg (ss_cold) | met |
+| ota2_phase_margin | 60 deg | 73.6 deg (ff_hot) | met |
+| ota2_cm_phase_margin | 45 deg | 70.3 deg (ss_cold) | met |
+| settling | 0.1 % | 0.018 % (ss_hot) | met |
+| settle_step (own row) | 0.2 V | 0.224 V (ss_hot) | met |
+| noise (estimate from .noise plus kT/C) | 15 uVrms | 39.6 uVrms (ss_hot) | open |
+| offset_trimmed, after trim, 20 samples at tt | 0.5 mV | 0.305 mV | met |
+| offset_sigma, before trim, 20 samples | reported | 1.87 mV | reported |
+| trim_range | 15 mV | 15.2 mV (ss_cold) | met |
+| offset_drift (stretch), after trim | 1.5 mV | no value: sample 10 fails its operating point | stretch, open |
+| startup | 10 us | 10.3 us (ss_cold) | open |
+| quantizer_decision (own row) | 20 ns | 4.26 ns (ss_cold) | met |
+| clock gaps, lead and phase-2 width (own rows) | 2 to 6 ns, 1 to 3 ns, 182 ns | 2.62 to 4.98 ns, 1.21 to 2.46 ns, 187.8 ns | met |
 
 The model rows (sndr, model_agreement), the decimator's bench and flow
 rows and the layout are not built yet. `signoff/pending` lists them with
-every open row and its reason.
+every open row and its reason. The run took 73 minutes and 514 CPU-minutes
+on 8 cores, of which the twelve whole-loop runs took about 26 CPU-minutes
+each.
 
 
 ## 4. Sign-off
