@@ -136,19 +136,20 @@ did not converge within the iteration limit. ngspice cut the step by eight,
 but started the shorter step from the last iterate of the rejected one, not
 from the accepted point. Its built-in devices predict their voltages from
 the accepted points after a rejection, while the kit's PSP and r3_cmc
-models are OSDI devices that read the node voltages as they stand, and PSP
-limits no junction. The iterates of the shorter step reached 5 kV, PSP
-returned NaN, and every shorter step then failed. The 87.3 us and 22.5 us
-stops came from a step of 0.36 ns taken as CLK fell through 0.8 V, and a
-later stop at ss_cold (5.48 us at 0.38 FS) from a 0.56 ns step across the
-quantizer's regeneration 11 ns after a CLK rise.
+models are OSDI devices that read the node voltages as they stand, and
+nothing held the iterates near the rails. The iterates of the shorter step
+reached 5 kV, PSP returned NaN, and every shorter step then failed. The
+87.3 us stop and a 22.46 us stop (0.07 FS, with a 0.1 fF cshunt) came from
+a step of about 0.35 ns taken as CLK fell through 0.8 V, and a later stop
+at ss_cold (5.48 us at 0.38 FS) from a 0.56 ns step across the quantizer's
+regeneration 11 ns after a CLK rise.
 
 The loop bench now cuts every 2 ns ramp of CLK and RESET_N into ten
 segments and gives CLK a corner every 0.5 ns for 20 ns after each edge.
 Each corner is a breakpoint, after which ngspice shortens the step and
 restarts with first-order integration, so no step near a switching latch
-is much longer than the corner spacing. The edges stay linear 2 ns ramps through
-50 ohm. The largest step elsewhere is 5 ns. The operating point at ss_cold
+is much longer than the corner spacing. The edges stay linear 2 ns ramps
+through 50 ohm. The largest step elsewhere is 5 ns. The operating point at ss_cold
 and -0.43 FS had failed every method for the same reason, after a first
 plain Newton pass diverged, so the loop deck starts with gmin stepping
 (``noopiter``). With the ramps cut alone, the six runs at tt (-0.43, -0.21,
@@ -156,7 +157,9 @@ plain Newton pass diverged, so the loop deck starts with gmin stepping
 tried finished, and the ss_cold run at 0.38 FS stopped at 5.48 us. With
 the corners after each edge as well, that run and four more at tt (-0.3,
 -0.1, 0.2 and 0.3 FS) finished, within 0.063 % FS, and so did all twelve
-loop runs of the CI run of commit 004980e, within 0.085 % FS.
+loop runs of the CI run of commit 004980e, within 0.085 % FS. The scratch
+runs wrote ten digits of time, so their records were decoded after
+dropping repeated time stamps; the bench now writes 16 digits.
 
 The largest step of 5 ns was judged against 1 ns on the same bench at tt.
 The decoded results at -0.43, 0.07 and 0.38 FS were -0.429466, 0.070488 and

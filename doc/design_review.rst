@@ -114,7 +114,7 @@ review of the first cut.
        0.2 ns segments and holds a CLK corner every 0.5 ns for 20 ns after
        each edge, and its operating point starts with gmin stepping.
      - The 12 loop runs of the sign-off (``loop_typical``, ``loop``,
-       ``power``) and scratch runs of the loop deck at eight more inputs
+       ``power``) and scratch runs of the loop deck at five more inputs
        and corners, named in note 1.10.
 
 2. CI time

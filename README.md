@@ -69,8 +69,7 @@ The figures below come from the sign-off run of CI on commit 004980e
 (`bash .ci/run` in a fresh clone with an empty HOME, `signoff run
 signoff/rovsig.toml`, 2026-12-23), on the schematics with junction areas
 and estimated wire loads. Worst is over the corners tt, ss_cold, ss_hot and
-ff_hot unless the row names one. Every offset row is taken before or after
-trim as its name says.
+ff_hot unless the row names one.
 
 | Row | Limit | Figure (worst) | Status |
 |---|---|---|---|
