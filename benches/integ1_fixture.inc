@@ -1,17 +1,12 @@
 * ============================================================================
 * integ1_fixture.inc                 First integrator testbench fixture
 * ============================================================================
-* Blocks: bias, trim, integ1 and integ2. Each deck adds the load of integ2. Clock phases come from
+* Blocks: bias, trim, integ1 and integ2. A deck includes them from
+* integ1_blocks.inc ahead of this file, while a command bench takes them from
+* its netlist. Each deck adds the load of integ2. Clock phases come from
 * bench sources through 50 ohm with 1 ns edges. The parameter state picks
 * the DC level of every phase: 0 clocked transient (reset first), 1 holds
 * phase 1, 2 holds phase 2 with SELP (D = 1).
-
-.include ../ip/rovsig_bias.spice
-.include ../ip/rovsig_trim.spice
-.include ../ip/rovsig_ota1.spice
-.include ../ip/rovsig_integ1.spice
-.include ../ip/rovsig_ota2.spice
-.include ../ip/rovsig_integ2.spice
 
 .param state = 0
 .param code  = 32
@@ -99,7 +94,7 @@ RT0    t0_s   T0     1k
 * ----------------------------------------------------------------------------
 XBIAS  VDD VSS VBP VBPC VBN VBNC VCMI VOCM rovsig_bias
 XTRIM  VDD VSS VBP T5 T4 T3 T2 T1 T0 FOLDP FOLDN rovsig_trim
-XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBPC VBN VBNC
+XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBN VBNC
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
 +      FOLDP FOLDN V1P V1N VG1P VG1N CMC1 rovsig_integ1
 XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC

@@ -5,7 +5,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -16,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.dont_write_bytecode = True
 
-from scripts import bitstream, sinc3, sinc3_icarus  # noqa: E402
+from scripts import bitstream, sinc3, sinc3_icarus, spice_log  # noqa: E402
 
 TOP        = ROOT / "ip" / "rovsig.spice"
 WAVEFORM   = "loop.wrdata"
@@ -37,12 +36,6 @@ R_TRIM     = 1e3
 C_BS       = 100e-15
 TIMEOUT_S  = 3600
 SAVED      = " ".join(name for key, name in bitstream.COLUMNS.items() if key != "time")
-
-_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
-                    r"timestep too small|no such command|unable to open|^\s*undefined parameter|"
-                    r"too (few|many) parameters for subcircuit|unknown subckt|could not find|"
-                    r"is not a valid .* line, ignored", re.I)
-
 
 class LoopError(RuntimeError):
     pass
@@ -229,8 +222,7 @@ def deck_text(setup):
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-def log_errors(text):
-    return [line.strip()[:200] for line in text.splitlines() if _ERROR.search(line)]
+log_errors = spice_log.log_errors
 
 
 def simulate(setup):

@@ -3,6 +3,7 @@
 * ota1.sp                            First OTA gain and margins
 * ============================================================================
 .param vdd=1.2 vcm=0.6 vref=0.6 fclk=2.56e6
+.include integ1_blocks.inc
 .include integ1_fixture.inc
 
 * Quantizer input load on integ2
@@ -146,36 +147,43 @@ foreach st 2 1
   set cm$st = "$&x"
 end
 
-* gain with the outputs 0.25 V each side of the common mode
+* gain with the outputs 0.21 V (the -6 dBFS peak) and 0.25 V each side of
+* the common mode
 alterparam state = 2
-let x = $g1p + 0.25
-alterparam hold1p = $&x
-let x = $g1n - 0.25
-alterparam hold1n = $&x
-alterparam inject = 1
-reset
-op
-let x = v(v1p) - v(v1n)
-set swing = "$&x"
-ac dec 2 10 100
-let vga = v(vg1n) - v(vg1p)
-let voa = v(v1p) - v(v1n)
-set pa = "$curplot"
-alterparam inject = 2
-reset
-ac dec 2 10 100
-let vga = {$pa}.vga
-let voa = {$pa}.voa
-let vgb = v(vg1n) - v(vg1p)
-let vob = v(v1p) - v(v1n)
-let yf = j(2*pi*frequency)*$ci + $&ghold
-let det = vga*vob - vgb*voa
-let ra = -yf*(voa - vga)
-let rb = 1 - yf*(vob - vgb)
-let gota = (ra*vob - rb*voa)/det
-let yo = (vga*rb - vgb*ra)/det
-let gain_swing_db = db(mag(gota[0]/yo[0]))
-let swing_v1 = $swing
+foreach side 0.21 0.25
+  let x = $g1p + $side
+  alterparam hold1p = $&x
+  let x = $g1n - $side
+  alterparam hold1n = $&x
+  alterparam inject = 1
+  reset
+  op
+  let x = v(v1p) - v(v1n)
+  set swing$side = "$&x"
+  ac dec 2 10 100
+  let vga = v(vg1n) - v(vg1p)
+  let voa = v(v1p) - v(v1n)
+  set pa = "$curplot"
+  alterparam inject = 2
+  reset
+  ac dec 2 10 100
+  let vga = {$pa}.vga
+  let voa = {$pa}.voa
+  let vgb = v(vg1n) - v(vg1p)
+  let vob = v(v1p) - v(v1n)
+  let yf = j(2*pi*frequency)*$ci + $&ghold
+  let det = vga*vob - vgb*voa
+  let ra = -yf*(voa - vga)
+  let rb = 1 - yf*(vob - vgb)
+  let gota = (ra*vob - rb*voa)/det
+  let yo = (vga*rb - vgb*ra)/det
+  let x = db(mag(gota[0]/yo[0]))
+  set gsw$side = "$&x"
+end
+let gain_swing_db = $gsw0.21
+let swing_v1 = $swing0.21
+let gain_swing_025_db = $gsw0.25
+let swing_025_v1 = $swing0.25
 
 let dc_gain_db = $gain2
 let dc_gain_phase1_db = $gain1
@@ -187,7 +195,7 @@ let fu_phase1_mhz = $fu1
 let cm_pm_phase2_deg = $cm2
 let cm_pm_phase1_deg = $cm1
 let cm_pm_deg = (cm_pm_phase2_deg + cm_pm_phase1_deg - abs(cm_pm_phase2_deg - cm_pm_phase1_deg))/2
-print dc_gain_db dc_gain_phase1_db gain_swing_db swing_v1
+print dc_gain_db dc_gain_phase1_db gain_swing_db swing_v1 gain_swing_025_db swing_025_v1
 print pm_deg pm_phase2_deg pm_phase1_deg fu_phase2_mhz fu_phase1_mhz
 print cm_pm_deg cm_pm_phase2_deg cm_pm_phase1_deg
 .endc

@@ -3,6 +3,7 @@
 * ota2.sp                            Second OTA loop margins
 * ============================================================================
 .param vdd=1.2 vcm=0.6 vref=0.6 fclk=2.56e6
+.include integ1_blocks.inc
 .include integ1_fixture.inc
 
 .include ../ip/rovsig_quantizer.spice

@@ -62,7 +62,7 @@ XBIAS  VDD VSS VBP VBPC VBN VBNC VCMI VOCM rovsig_bias
 XTRIM  VDD VSS VBP T5 T4 T3 T2 T1 T0 FOLDP FOLDN rovsig_trim
 XCLK   VDD VSS CLK RESET_N D P1 P1B P1D P1DB P2 P2B P2D P2DB
 +      SELP SELPB SELN SELNB STRB RST RSTB rovsig_clocks
-XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBPC VBN VBNC
+XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBN VBNC
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
 +      FOLDP FOLDN V1P V1N VG1P VG1N CMC1 rovsig_integ1
 XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
@@ -78,6 +78,14 @@ VTPER  tper_v 0      {tper}
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
+* The CMC nodes have no DC path, and with them floating the operating point
+* fails. The leaks set them and carry under 0.1 nA, against the 5 Mohm that
+* the refresh capacitors make at 2.56 MHz. The point starts with gmin
+* stepping, as in the loop bench, because a plain Newton pass at tt diverges.
+RLEAK1 CMC1   VBP    1G
+RLEAK2 CMC2   VBN    1G
+.option noopiter
+
 .control
 tran 0.2n 3.25u
 let half = v(vdd)[0]/2

@@ -3,6 +3,7 @@
 * trim_drift.sp                      Trimmed offset over temperature
 * ============================================================================
 .param vdd=1.2 vcm=0.6 vref=0.6 fclk=2.56e6
+.include integ1_blocks.inc
 .include integ1_fixture.inc
 
 * Quantizer input load on integ2

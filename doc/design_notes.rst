@@ -5,8 +5,9 @@ Rovsig Design Notes
 1. Design failures
 ==================
 
-Each note below records a failure met while the first cut was designed,
-with its cause and the fix that was carried into the design or the bench.
+Each note below records a failure met while the design was built, with its
+cause and the fix that was carried into the design or the bench. Notes 1.1
+to 1.11 come from the first cut and 1.12 to 1.17 from the redesign of ota1.
 Figures called scratch come from sizing decks run by hand at tt outside the
 repository, which are not kept. The others name the ``signoff sim`` or CI
 run that made them.
@@ -197,3 +198,93 @@ quantizer bench in the CI run of commit 8ffcea5.
      - The lead is set by an RC of about 8 kohm (rppd) and 183 fF, which
        is shortest with the bcs sheet resistance of 234 ohm and fast gates.
      - None yet. The row is met with 0.21 ns to spare.
+
+1.12 Flicker noise of the first OTA
+-----------------------------------
+
+The first cut's in-band noise was 27.1 uVrms at tt against a total of
+15 uVrms, nearly all flicker noise: input pair 15.4, folding sinks 13.9,
+PMOS sources 11.0, CMFB sinks 10.7 and boosters 8.2 uVrms (the noise bench
+with its device groups at tt, on the first cut). The pair had 40 um2 a
+device, and every current source ran at a gm close to the pair's. Device
+decks at tt gave the kit's gate-referred flicker noise as roughly constant
+per unit gate area, with the lv NMOS about 2.5 times quieter in power than
+the PMOS. For a current source at a fixed gm/ID the referred noise then
+falls with the square of its length.
+
+The input pair is now 960u/1.2u (1150 um2) in weak inversion at about
+45 uA a device. The sinks are 190u/8u and the PMOS sources 140u/4u, each
+mirrored from a local diode of its own length. The common-mode feedback
+moved from a third pair of sinks to a part of the tail (XMTC), where its
+noise is common mode. The booster devices are 16u/2u (PMOS input) and
+4u/4u (NMOS mirror). With the sinks' 42 uS of output conductance at their
+knee, a booster's input noise reaches the folding node almost in full, so
+the booster devices are sized for area as well.
+
+1.13 Noise above 100 MHz
+------------------------
+
+Of the first cut's wideband noise at the summing nodes (231 uV before the
+OSR), 196 uV lay above 100 MHz. The density (a scratch run of the noise deck
+at tt, first cut) was flat near 16 nV/rtHz to 16 MHz and then fell slowly,
+with a bump at 250 MHz where the booster and NMOS cascode columns rose by
+two to three times between 126 and 251 MHz. The phase-2 loop crossed over
+at 34 MHz and the phase-1 loop at 80 MHz (ota1 bench at ss_hot), and the
+boosters, loaded by only the cascode gate, crossed over near the folding
+pole. Two other sources grow at high frequency in the kit's PSP model, the
+induced gate noise (the ``igig`` column) of the wide input devices and of
+the long trim units.
+
+Each booster output now carries 97 fF (cap_cmim 8u x 8u), which puts the
+booster below the folding pole, and a 2.4 pF capacitor across the outputs
+sets the loop crossover at 9.3 to 12.7 MHz (ota1 bench at the four
+corners). The settling budget allowed it, and the capacitor narrows the
+band of every noise source injected at the folding nodes and outputs.
+
+1.14 Switch noise counted twice
+-------------------------------
+
+The first noise deck took the wideband noise of every device at the
+summing nodes, so the switches' noise (9.5 uVrms after the OSR at tt) was
+counted once there and again in the kT/C term. The bench now integrates
+the device columns of the density plot by group. Its sampled term leaves
+out the switches, the capacitors' plate resistance and the bench's source
+resistors, which all sit in series with Cs1 while it samples.
+
+1.15 Gain over the swing
+------------------------
+
+The first cut gave 61.0 dB at rest and 42.4 dB at 0.25 V a side at ss_hot,
+because VBNC was VDD/5 and the stack had no room at 1.08 V. An intermediate
+version with VBNC from a PTAT reference but the PMOS cascodes biased from
+VBPC at 0.55 uA/um left 37 mV across a PMOS cascode at +0.21 V and gave
+58 dB there (scratch ``signoff sim`` of ota1 at ss_hot). The PMOS cascodes
+are now 200u/0.5u in weak inversion, with their gate from a local 2u/0.5u
+diode, so the sources keep about 0.16 V and each cascode about 0.16 V at
++0.21 V at ss_hot. VBNC is the unit current in an rppd of 1.5 times the
+reference resistor, 0.21 V at ss_hot, so it follows the sinks' saturation
+voltage with temperature and not the supply. The gain at 0.21 V a side is
+now a row of the project's own (``ota1_gain_swing``).
+
+1.16 Operating point of the settling deck
+-----------------------------------------
+
+With the common-mode feedback on the PMOS tail, the settling deck failed its
+operating point at one corner or another ("Transient op failed, timestep
+too small"), because CMC1 has no DC path and a floating CMC1 can switch the
+tail fully on. A 1 Gohm leak from each CMC node to its bias sets the point
+and carries under 0.1 nA, against the 5 Mohm that the refresh capacitors
+make at 2.56 MHz. The point also starts with gmin stepping, as in the loop
+bench, because a plain Newton pass failed at tt even with the leaks.
+
+1.17 Trim range with the larger input pair
+------------------------------------------
+
+The new input pair has about twice the first cut's gm (1.0 to 1.2 mS), so
+the first cut's 0.12 uA trim units would have left a range near 8 mV
+against 15 mV. The units are now 5.5u/6.5u, which gives a step of 0.61 mV
+at ss_cold and 0.89 mV at ff_hot and a short side of 19.0 mV at ss_cold
+(``signoff sim`` of trim at the four corners, on the schematic before the
+CI run). The worst residual of the 20 samples at tt is 0.338 mV, and the
+offset before trim has a sigma of 0.154 mV, down from 1.87 mV with the
+first cut's smaller devices.

@@ -8,8 +8,9 @@ Rovsig Design Review Record
 The plan was reviewed before design work by reviewers who worked concrete
 cases through it. The table below keeps each finding, the fix carried into
 the design and the test or run that covers it. Findings R1 to R9 come from
-the first review, S1 from a second reading of the plan and F5 from the
-review of the first cut.
+the first review, S1 from a second reading of the plan and F1 to F3 and F5
+from the review of the first cut. F4, on the start-up bench, is still
+open.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,8 @@ review of the first cut.
      - Both integrator states are halved (Cs1/Ci1 = 1/4, Cs2/Ci2 = 1/2,
        Cd2/Ci2 = 1/4). The decisions are those of the half-gain loop.
      - ``tests/test_ideal_loop.py`` (bit equality with the half-gain loop);
-       ota1 bench figure ``gain_swing_db``; the loop row at ss_hot.
+       the project's own row ``ota1_gain_swing`` at every corner; the loop
+       row at ss_hot.
    * - R2
      - The trim step follows n Ut, so at -40 C the short side of the span
        falls to 13.2 mV, under the 15 mV row.
@@ -55,7 +57,7 @@ review of the first cut.
        (see the design notes). The deck fails if the point moves v1 (v2 in
        the ota2 deck) over 5 mV or a common mode over 10 mV from its
        transient value.
-     - The guards in ``benches/ota1.sp``, ``ota2.sp`` and ``noise.sp`` at
+     - The guards in ``benches/ota1.sp``, ``ota2.sp`` and ``noise.py`` at
        every corner.
    * - R5
      - Phase margin taken only in the integrating phase misses phase 1, in
@@ -74,7 +76,8 @@ review of the first cut.
      - Weak-inversion current sources give ota1 a noise factor near 4 and
        the total reaches 15.06 uV at ff_hot.
      - moderate
-     - ota1 current sources in strong inversion.
+     - ota1 current sources long and out of weak inversion, from local
+       diodes of their own length (design notes, note 1.12).
      - ``noise`` at ff_hot; ``sndr`` at ff_hot (model, not built yet).
    * - R8
      - A 256-cycle run can end before bit 256 when RESET_N rises in CLK
@@ -103,6 +106,38 @@ review of the first cut.
        0.018 % at ss_hot in the CI run of commit 8ffcea5, and the
        project's own row ``settle_step``, which needs a v1 step of at least
        0.2 V (0.224 V at every corner).
+   * - F1
+     - The noise estimate is 35.1 uVrms at tt and 39.6 uVrms at ss_hot
+       against 15 uVrms, 27.1 uVrms of it flicker noise of a 40 um2 input
+       pair and of current sources with a gm close to the pair's.
+     - serious
+     - ota1 redesigned (design notes 1.12 and 1.13): a 1150 um2 pair in weak
+       inversion, long sinks and sources from local diodes of their own
+       length, the common-mode feedback on the tail, quiet boosters and a
+       2.4 pF differential load.
+     - ``noise`` at every corner (``benches/noise.py``), with the in-band
+       and wideband figure of each device group printed.
+   * - F2
+     - The wideband term counts the switches' noise, which the kT/C term
+       already holds, and most of it lies above 100 MHz, with a booster
+       peak near 250 MHz.
+     - serious
+     - The bench integrates the device columns of the density plot by
+       group and its sampled term leaves out the switches, the capacitor
+       plates and the bench's source resistors (note 1.14). The boosters
+       carry output capacitors and the loop crossover sits near 10 MHz
+       (note 1.13).
+     - ``tests/test_noise_groups.py`` (resistors of known 4kTR in two
+       groups of unequal size, both orders of the table, missing and
+       garbled input) and ``tests/test_noise_bench.py``; the ``noise`` row.
+   * - F3
+     - ota1 keeps 61.0 dB at rest but 42.4 dB at 0.25 V a side at ss_hot,
+       and no row holds its gain over the swing.
+     - serious
+     - VBNC from a PTAT reference, PMOS cascodes in weak inversion with a
+       local gate bias, wide long sources (note 1.15).
+     - The project's own row ``ota1_gain_swing`` (60 dB at 0.21 V a side)
+       at every corner; the ota1 bench also prints the gain at 0.25 V.
    * - F5
      - Whole-loop runs stop with "timestep too small" at node vdd (the tt
        run at -0.43 FS at 87.3 us), and the ss_cold run at -0.43 FS fails

@@ -35,19 +35,27 @@ XN3    VBN    VBN    VSS    VSS  sg13_lv_nmos w=8u  l=1u ng=2 as=2.72p ad=1.36p 
 * PMOS cascode bias
 * ----------------------------------------------------------------------------
 * A narrow diode at the unit current sits one overdrive above the sources'
-* Vsg, which leaves about 0.2 V across each PMOS source in the OTAs.
+* Vsg, which leaves about 0.2 V across each PMOS source of ota2. ota1 biases
+* its own cascodes.
 XP4    VBPC   VBPC   VDD    VDD  sg13_lv_pmos w=1u  l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ density x20 of the sources
 XN4    VBPC   VBN    VSS    VSS  sg13_lv_nmos w=2u  l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 3 uA
 
 * ----------------------------------------------------------------------------
 * Common-mode levels
 * ----------------------------------------------------------------------------
-* rhigh string, 20 units of 15 kohm at 4 uA: VOCM = VDD/2, VCMI = VDD/4 and
-* the folding-node reference VBNC = VDD/5.
+* rhigh string, 20 units of 15 kohm at 4 uA: VOCM = VDD/2 and VCMI = VDD/4.
 XRS1   VDD    VOCM   VSS    rhigh w=1u l=110u b=0 $ 10 units
 XRS2   VOCM   VCMI   VSS    rhigh w=1u l=55u  b=0 $ 5 units
-XRS3   VCMI   VBNC   VSS    rhigh w=1u l=11u  b=0 $ 1 unit
-XRS4   VBNC   VSS    VSS    rhigh w=1u l=44u  b=0 $ 4 units
+XRS3   VCMI   VSS    VSS    rhigh w=1u l=55u  b=0 $ 5 units
+
+* ----------------------------------------------------------------------------
+* Folding-node reference
+* ----------------------------------------------------------------------------
+* VBNC is the unit current in an rppd of 1.5 times XR1, so it follows the
+* reference's n Ut ln 8 with temperature, as the sinks' saturation voltage
+* does, and not the supply.
+XP5    VBNC   VBP    VDD    VDD  sg13_lv_pmos w=10u l=1u ng=1 as=3.4p  ad=3.4p  ps=20.7u pd=20.7u $ 4 uA
+XR2    VBNC   VSS    VSS    rppd w=1u l=158u b=0 $ 0.18 V at 27 C
 
 * ----------------------------------------------------------------------------
 * Filter capacitors

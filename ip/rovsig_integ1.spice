@@ -1,7 +1,7 @@
 * ============================================================================
 * rovsig_integ1.spice                First integrator, switches and arrays
 * ============================================================================
-.subckt rovsig_integ1 VDD VSS INP INN REFP REFN VCMI VOCM VBP VBPC VBN VBNC
+.subckt rovsig_integ1 VDD VSS INP INN REFP REFN VCMI VOCM VBP VBN VBNC
 + P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
 + FOLDP FOLDN OUTP OUTN VGP VGN CMC
 
@@ -9,7 +9,7 @@
 * OTA
 * ----------------------------------------------------------------------------
 * The positive path sums at the OTA's INN (VGN), so Ci1 from VGN goes to OUTP.
-XOTA   VDD VSS VGP VGN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBPC VBN VBNC P1 P1B P2 P2B rovsig_ota1
+XOTA   VDD VSS VGP VGN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBN VBNC P1 P1B P2 P2B rovsig_ota1
 
 * ----------------------------------------------------------------------------
 * Input switches, phase 1 delayed

@@ -1,61 +1,78 @@
 * ============================================================================
 * rovsig_ota1.spice                  First OTA, gain-boosted folded cascode
 * ============================================================================
-.subckt rovsig_ota1 VDD VSS INP INN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBPC VBN VBNC
+.subckt rovsig_ota1 VDD VSS INP INN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBN VBNC
 + P1 P1B P2 P2B
+
+* ----------------------------------------------------------------------------
+* Local bias
+* ----------------------------------------------------------------------------
+* The sinks and PMOS sources are long for low flicker noise, so each gets a
+* diode of its own length, fed from the bias block's unit devices. The PMOS
+* cascode gate sits one strongly inverted diode below VDD, which leaves about
+* 0.16 V across the sources with cascodes in weak inversion.
+XLP    NBL    VBP    VDD    VDD  sg13_lv_pmos w=10u  l=1u   ng=1  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u $ 4 uA, the reference diode's size
+XLN    NBL    NBL    VSS    VSS  sg13_lv_nmos w=10u  l=8u   ng=1  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u $ one sink finger
+XLM    PBL    VBN    VSS    VSS  sg13_lv_nmos w=4u   l=1u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ 4 uA
+XLD    PBL    PBL    VDD    VDD  sg13_lv_pmos w=32u  l=4u   ng=4  as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 4 uA, source density
+XLQ    PCL    VBN    VSS    VSS  sg13_lv_nmos w=4u   l=1u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA
+XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 36 times the cascodes' density
 
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* VBP sets 0.4 uA per um of width in PMOS of L = 1 um, so widths below scale
-* the bias block's 10u/1u diode. INP drains into FOLDN, so a positive input
-* lowers OUTN and OUTP - OUTN = +A (INP - INN).
-XMT    TAIL   VBP    VDD    VDD  sg13_lv_pmos w=120u l=1u   ng=12 as=23.8p ad=20.4p ps=145u  pd=124u  $ 48 uA tail
-XM1    FOLDN  INP    TAIL   VDD  sg13_lv_pmos w=80u  l=0.5u ng=8  as=17p   ad=13.6p ps=103u  pd=82.7u $ weak inversion, large area for 1/f
-XM2    FOLDP  INN    TAIL   VDD  sg13_lv_pmos w=80u  l=0.5u ng=8  as=17p   ad=13.6p ps=103u  pd=82.7u $ weak inversion, large area for 1/f
+* INP drains into FOLDN, so a positive input lowers OUTN and
+* OUTP - OUTN = +A (INP - INN). The common-mode feedback trims the tail.
+XMT    TAIL   VBP    VDD    VDD  sg13_lv_pmos w=140u l=1u   ng=14 as=27.2p  ad=23.8p  ps=165.4u pd=144.8u $ 56 uA fixed
+XMTC   TAIL   CMC    VDD    VDD  sg13_lv_pmos w=60u  l=1u   ng=6  as=13.6p  ad=10.2p  ps=82.72u pd=62.04u $ 24 uA with CMC at VBP
+XM1    FOLDN  INP    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163.2p ps=1017u pd=976.3u $ 1150 um2 for flicker, weak inversion
+XM2    FOLDP  INN    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163.2p ps=1017u pd=976.3u $ 1150 um2 for flicker, weak inversion
 
 * ----------------------------------------------------------------------------
 * Folding sinks
 * ----------------------------------------------------------------------------
-* Seven tenths of each sink is fixed by VBN, the rest is steered by the
-* common-mode feedback, which also absorbs the trim currents.
-XMSP   FOLDP  VBN    VSS    VSS  sg13_lv_nmos w=40u  l=1u   ng=10 as=8.16p ad=6.8p ps=52.1u pd=43.4u $ 40 uA at VBN, 4u fingers as the bias diode
-XMSN   FOLDN  VBN    VSS    VSS  sg13_lv_nmos w=40u  l=1u   ng=10 as=8.16p ad=6.8p ps=52.1u pd=43.4u $ 40 uA at VBN, 4u fingers as the bias diode
-XMCP   FOLDP  CMC    VSS    VSS  sg13_lv_nmos w=16u  l=1u   ng=4  as=4.08p ad=2.72p ps=26u pd=17.4u $ 16 uA with CMC at VBN
-XMCN   FOLDN  CMC    VSS    VSS  sg13_lv_nmos w=16u  l=1u   ng=4  as=4.08p ad=2.72p ps=26u pd=17.4u $ 16 uA with CMC at VBN
+* 76 uA a side carries the pair, the cascode branch and half of the trim.
+XMSP   FOLDP  NBL    VSS    VSS  sg13_lv_nmos w=190u l=8u   ng=19 as=34p    ad=34p    ps=206.8u pd=206.8u $ long, low gm against the pair
+XMSN   FOLDN  NBL    VSS    VSS  sg13_lv_nmos w=190u l=8u   ng=19 as=34p    ad=34p    ps=206.8u pd=206.8u $ long, low gm against the pair
 
 * ----------------------------------------------------------------------------
 * Cascodes
 * ----------------------------------------------------------------------------
-XMNP   OUTP   GBP    FOLDP  VSS  sg13_lv_nmos w=20u  l=0.5u ng=4  as=5.1p  ad=3.4p  ps=32u   pd=21.4u $ boosted, short for a fast booster
-XMNN   OUTN   GBN    FOLDN  VSS  sg13_lv_nmos w=20u  l=0.5u ng=4  as=5.1p  ad=3.4p  ps=32u   pd=21.4u $ boosted, short for a fast booster
-XMPP   UPP    VBP    VDD    VDD  sg13_lv_pmos w=80u  l=1u   ng=8  as=17p ad=13.6p ps=103u pd=82.7u $ 32 uA
-XMPN   UPN    VBP    VDD    VDD  sg13_lv_pmos w=80u  l=1u   ng=8  as=17p ad=13.6p ps=103u pd=82.7u $ 32 uA
-XMQP   OUTP   VBPC   UPP    VDD  sg13_lv_pmos w=50u  l=0.5u ng=10 as=10.2p ad=8.5p  ps=64.1u pd=53.4u $ gm ro near 120 unboosted
-XMQN   OUTN   VBPC   UPN    VDD  sg13_lv_pmos w=50u  l=0.5u ng=10 as=10.2p ad=8.5p  ps=64.1u pd=53.4u $ gm ro near 120 unboosted
+XMNP   OUTP   GBP    FOLDP  VSS  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.5p   ad=6.8p   ps=53.4u  pd=42.72u $ boosted, weak inversion for headroom
+XMNN   OUTN   GBN    FOLDN  VSS  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.5p   ad=6.8p   ps=53.4u  pd=42.72u $ boosted, weak inversion for headroom
+XMPP   UPP    PBL    VDD    VDD  sg13_lv_pmos w=140u l=4u   ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u $ 20 uA, long for flicker, wide for 0.16 V
+XMPN   UPN    PBL    VDD    VDD  sg13_lv_pmos w=140u l=4u   ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u $ 20 uA, long for flicker, wide for 0.16 V
+XMQP   OUTP   PCL    UPP    VDD  sg13_lv_pmos w=200u l=0.5u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u $ weak inversion, gm ro near 40 at 0.16 V
+XMQN   OUTN   PCL    UPN    VDD  sg13_lv_pmos w=200u l=0.5u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u $ weak inversion, gm ro near 40 at 0.16 V
 
 * ----------------------------------------------------------------------------
 * Cascode boosters
 * ----------------------------------------------------------------------------
-* The lv NMOS reaches a gm ro of only 25 to 35 at the 0.2 V left for it, so
-* each NMOS cascode gate is driven by a PMOS-input amplifier that holds its
+* Each NMOS cascode gate is driven by a PMOS-input amplifier that holds its
 * folding node at VBNC. The sensing device drains into the output side.
-XBTP   BTP    VBP    VDD    VDD  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p  ad=3.4p  ps=41.4u pd=20.7u $ 8 uA
-XBAP   GBP    FOLDP  BTP    VDD  sg13_lv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.36p ps=17.4u pd=8.68u $ senses FOLDP
-XBRP   BDP    VBNC   BTP    VDD  sg13_lv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.36p ps=17.4u pd=8.68u $ reference side
-XBDP   BDP    BDP    VSS    VSS  sg13_lv_nmos w=3u   l=1u   ng=1  as=1.02p ad=1.02p ps=6.68u pd=6.68u $ mirror diode
-XBMP   GBP    BDP    VSS    VSS  sg13_lv_nmos w=3u   l=1u   ng=1  as=1.02p ad=1.02p ps=6.68u pd=6.68u $ mirror output
-XBTN   BTN    VBP    VDD    VDD  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p  ad=3.4p  ps=41.4u pd=20.7u $ 8 uA
-XBAN   GBN    FOLDN  BTN    VDD  sg13_lv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.36p ps=17.4u pd=8.68u $ senses FOLDN
-XBRN   BDN    VBNC   BTN    VDD  sg13_lv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.36p ps=17.4u pd=8.68u $ reference side
-XBDN   BDN    BDN    VSS    VSS  sg13_lv_nmos w=3u   l=1u   ng=1  as=1.02p ad=1.02p ps=6.68u pd=6.68u $ mirror diode
-XBMN   GBN    BDN    VSS    VSS  sg13_lv_nmos w=3u   l=1u   ng=1  as=1.02p ad=1.02p ps=6.68u pd=6.68u $ mirror output
+XBTP   BTP    VBP    VDD    VDD  sg13_lv_pmos w=25u  l=1u   ng=2  as=8.5p   ad=4.25p  ps=51.36u pd=25.68u $ 10 uA
+XBAP   GBP    FOLDP  BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p ad=2.72p ps=33.36u pd=16.68u $ senses FOLDP, area for flicker
+XBRP   BDP    VBNC   BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p ad=2.72p ps=33.36u pd=16.68u $ reference side
+XBDP   BDP    BDP    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror diode, low gm
+XBMP   GBP    BDP    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output, low gm
+XBTN   BTN    VBP    VDD    VDD  sg13_lv_pmos w=25u  l=1u   ng=2  as=8.5p   ad=4.25p  ps=51.36u pd=25.68u $ 10 uA
+XBAN   GBN    FOLDN  BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p ad=2.72p ps=33.36u pd=16.68u $ senses FOLDN, area for flicker
+XBRN   BDN    VBNC   BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p ad=2.72p ps=33.36u pd=16.68u $ reference side
+XBDN   BDN    BDN    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror diode, low gm
+XBMN   GBN    BDN    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output, low gm
+
+* ----------------------------------------------------------------------------
+* Differential load
+* ----------------------------------------------------------------------------
+* Sets the loop's crossover near 15 MHz, well under the folding and booster
+* poles, and narrows the band of the sampled thermal noise.
+XCD    OUTP   OUTN   cap_cmim w=40u l=40u $ 2.4 pF, 4.8 pF a side differentially
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback
 * ----------------------------------------------------------------------------
 * Sense capacitors hold OUTP/OUTN - CMC. The refresh capacitors charge to
-* VOCM - VBN in phase 2 and join the sense capacitors in phase 1, while the
+* VOCM - VBP in phase 2 and join the sense capacitors in phase 1, while the
 * integrator only holds, so the refresh steps stay out of the settling phase.
 XCSP   OUTP   CMC    cap_cmim w=10u l=10u $ one unit, a small load beside Ci1
 XCSN   OUTN   CMC    cap_cmim w=10u l=10u $ one unit, a small load beside Ci1
@@ -65,22 +82,28 @@ XS1PN  RTP    P1     OUTP   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.
 XS1PP  RTP    P1B    OUTP   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1NN  RTN    P1     OUTN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1NP  RTN    P1B    OUTN   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
-XS2PN  RBP    P1     CMC    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ CMC near 0.3 V
-XS2NN  RBN    P1     CMC    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ CMC near 0.3 V
+XS2PN  RBP    P1     CMC    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ CMC near VBP, TG
+XS2PP  RBP    P1B    CMC    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ CMC near VBP, TG
+XS2NN  RBN    P1     CMC    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ CMC near VBP, TG
+XS2NP  RBN    P1B    CMC    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ CMC near VBP, TG
 XS3PN  RTP    P2     VOCM   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mid-rail TG
 XS3PP  RTP    P2B    VOCM   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mid-rail TG
 XS3NN  RTN    P2     VOCM   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mid-rail TG
 XS3NP  RTN    P2B    VOCM   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mid-rail TG
-XS4PN  RBP    P2     VBN    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VBN near 0.3 V
-XS4NN  RBN    P2     VBN    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VBN near 0.3 V
+XS4PN  RBP    P2     VBP    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VBP, TG
+XS4PP  RBP    P2B    VBP    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VBP, TG
+XS4NN  RBN    P2     VBP    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VBP, TG
+XS4NP  RBN    P2B    VBP    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VBP, TG
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-XWFP   FOLDP  VSS    cparasitic c=8f
-XWFN   FOLDN  VSS    cparasitic c=8f
+XWFP   FOLDP  VSS    cparasitic c=20f
+XWFN   FOLDN  VSS    cparasitic c=20f
 XWGP   GBP    VSS    cparasitic c=4f
+XCBP   GBP    VSS    cap_cmim w=8u l=8u $ booster bandwidth under the folding pole
 XWGN   GBN    VSS    cparasitic c=4f
-XWT    TAIL   VSS    cparasitic c=6f
+XCBN   GBN    VSS    cap_cmim w=8u l=8u $ booster bandwidth under the folding pole
+XWT    TAIL   VSS    cparasitic c=20f
 XWC    CMC    VSS    cparasitic c=6f
 .ends rovsig_ota1

@@ -79,3 +79,26 @@ def record(tmp_path):
         strobe = write_record(path, bits, start, **options)
         return path, strobe
     return make
+
+
+def write_density(path, frequency, columns, total=None):
+    """Writes a wrdata-like density file. columns is a list of (name, density); the
+    total spectrum defaults to the root sum of squares of the device columns."""
+    frequency = np.asarray(frequency, dtype=float)
+    columns = [(name, np.broadcast_to(np.asarray(density, dtype=float), frequency.shape)) for name, density in columns]
+    if total is None:
+        sources = {name for name, _ in columns if any(name.startswith(other + "_") for other, _ in columns)}
+        total = np.sqrt(sum(density ** 2 for name, density in columns if name not in sources))
+    names = ["frequency", "frequency", "inoise_spectrum"] + [name for name, _ in columns] + ["onoise_spectrum"]
+    table = np.column_stack([frequency, frequency, np.zeros_like(frequency)] + [density for _, density in columns]
+                            + [np.broadcast_to(total, frequency.shape)])
+    with open(path, "w") as file:
+        file.write(" " + " ".join(f"{name:<20}" for name in names) + "\n")
+        for row in table:
+            file.write(" " + " ".join(f"{value: .12e}" for value in row) + "\n")
+    return path
+
+
+def log_grid(low, high, per_decade=20):
+    decades = round(np.log10(high / low))
+    return low * 10 ** (np.arange(decades * per_decade + 1) / per_decade)

@@ -32,10 +32,10 @@ The table below lists each block and its file.
 
 | Block | File | Contents |
 |---|---|---|
-| rovsig_bias | `ip/rovsig_bias.spice` | Beta-multiplier reference with rppd resistor and start-up, cascode biases, VCMI, VOCM and folding-node reference |
-| rovsig_ota1 | `ip/rovsig_ota1.spice` | Fully differential folded cascode, PMOS input, boosted NMOS cascodes, switched-capacitor CMFB |
+| rovsig_bias | `ip/rovsig_bias.spice` | Beta-multiplier reference with rppd resistor and start-up, cascode biases, VCMI, VOCM and a PTAT folding-node reference |
+| rovsig_ota1 | `ip/rovsig_ota1.spice` | Fully differential folded cascode, 960u/1.2u PMOS input pair, long sinks and sources, boosted NMOS cascodes, switched-capacitor CMFB on the tail, 2.4 pF differential load |
 | rovsig_integ1 | `ip/rovsig_integ1.spice` | Transmission gates, Cs1 = 10 and Ci1 = 40 units a side, reset switches, ota1 |
-| rovsig_ota2 | `ip/rovsig_ota2.spice` | The same topology at a third of the current |
+| rovsig_ota2 | `ip/rovsig_ota2.spice` | The same topology, smaller, with the CMFB on its sinks |
 | rovsig_integ2 | `ip/rovsig_integ2.spice` | Cs2 = 4, Cd2 = 2 and Ci2 = 8 units a side, reset switches, ota2 |
 | rovsig_quantizer | `ip/rovsig_quantizer.spice` | PMOS-input StrongARM latch, NOR SR latch, output buffer |
 | rovsig_clocks | `ip/rovsig_clocks.spice` | Non-overlapping phases, delayed phases, DAC selects, strobe, reset |
