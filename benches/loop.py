@@ -34,6 +34,7 @@ R_INPUT    = 100
 R_SOURCE   = 50
 R_TRIM     = 1e3
 C_BS       = 100e-15
+R_LEAK     = 1e9
 TIMEOUT_S  = 3600
 SAVED      = " ".join(name for key, name in bitstream.COLUMNS.items() if key != "time")
 
@@ -194,6 +195,11 @@ def deck_text(setup):
         "",
         "* Output load",
         f"cbs      bs 0 {C_BS:g}",
+        "",
+        "* CMC1 has no DC path, and with it floating the ss_cold operating point fails.",
+        "* The leak on its test pin carries about 0.6 nA, against the 5 Mohm that the",
+        "* refresh capacitors make at 2.56 MHz, so it moves CMC1 by about 3 mV.",
+        f"rleak    cmc1 0 {R_LEAK:g}",
         "",
         "xdut vdd 0 inp inn refp refn vcm clk reset_n trim5 trim4 trim3 trim2 trim1 trim0 bs",
         "+ vg1p vg1n cmc1 vg2p vg2n cmc2 rovsig",

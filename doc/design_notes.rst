@@ -206,20 +206,21 @@ The first cut's in-band noise was 27.1 uVrms at tt against a total of
 15 uVrms, nearly all flicker noise: input pair 15.4, folding sinks 13.9,
 PMOS sources 11.0, CMFB sinks 10.7 and boosters 8.2 uVrms (the noise bench
 with its device groups at tt, on the first cut). The pair had 40 um2 a
-device, and every current source ran at a gm close to the pair's. Device
-decks at tt gave the kit's gate-referred flicker noise as roughly constant
+device, and every current source ran at a gm close to the pair's. Scratch
+device decks at tt gave the kit's gate-referred flicker noise as roughly constant
 per unit gate area, with the lv NMOS about 2.5 times quieter in power than
-the PMOS. For a current source at a fixed gm/ID the referred noise then
-falls with the square of its length.
+the PMOS. For a current source at a fixed gm/ID the referred noise power
+then falls with the square of its length.
 
-The input pair is now 960u/1.2u (1150 um2) in weak inversion at about
-45 uA a device. The sinks are 190u/8u and the PMOS sources 140u/4u, each
+The input pair is now 960u/1.2u (1150 um2) in weak inversion at 45 to
+50 uA a device. The sinks are 190u/8u and the PMOS sources 140u/4u, each
 mirrored from a local diode of its own length. The common-mode feedback
 moved from a third pair of sinks to a part of the tail (XMTC), where its
 noise is common mode. The booster devices are 16u/2u (PMOS input) and
-4u/4u (NMOS mirror). With the sinks' 42 uS of output conductance at their
-knee, a booster's input noise reaches the folding node almost in full, so
-the booster devices are sized for area as well.
+4u/4u (NMOS mirror). The sinks sit near their knee with 42 uS of output
+conductance (scratch operating point at ss_hot), so a booster's input noise
+drives a noise current into the folding node, and the booster devices are
+sized for area as well.
 
 1.13 Noise above 100 MHz
 ------------------------
@@ -257,13 +258,14 @@ resistors, which all sit in series with Cs1 while it samples.
 The first cut gave 61.0 dB at rest and 42.4 dB at 0.25 V a side at ss_hot,
 because VBNC was VDD/5 and the stack had no room at 1.08 V. An intermediate
 version with VBNC from a PTAT reference but the PMOS cascodes biased from
-VBPC at 0.55 uA/um left 37 mV across a PMOS cascode at +0.21 V and gave
-58 dB there (scratch ``signoff sim`` of ota1 at ss_hot). The PMOS cascodes
-are now 200u/0.5u in weak inversion, with their gate from a local 2u/0.5u
-diode, so the sources keep about 0.16 V and each cascode about 0.16 V at
-+0.21 V at ss_hot. VBNC is the unit current in an rppd of 1.5 times the
-reference resistor, 0.21 V at ss_hot, so it follows the sinks' saturation
-voltage with temperature and not the supply. The gain at 0.21 V a side is
+VBPC at 0.32 uA/um left 37 mV across a PMOS cascode at +0.21 V and gave
+38 dB at 0.25 V a side. Narrower or longer cascodes on VBPC reached 58 to
+59 dB at 0.21 V (scratch ``signoff sim`` of ota1 at ss_hot). The PMOS
+cascodes are now 200u/0.5u in weak inversion, with their gate from a local
+2u/0.5u diode, so at ss_hot the sources keep 0.175 V and a PMOS cascode
+0.14 V at +0.21 V (scratch operating point). VBNC is the unit current in
+an rppd of 1.5 times the reference resistor, 0.21 V at ss_hot, so it
+follows the sinks' saturation voltage with temperature and not the supply. The gain at 0.21 V a side is
 now a row of the project's own (``ota1_gain_swing``).
 
 1.16 Operating point of the settling deck
@@ -276,6 +278,17 @@ tail fully on. A 1 Gohm leak from each CMC node to its bias sets the point
 and carries under 0.1 nA, against the 5 Mohm that the refresh capacitors
 make at 2.56 MHz. The point also starts with gmin stepping, as in the loop
 bench, because a plain Newton pass failed at tt even with the leaks.
+
+The loop runs at ss_cold and 0.07 and 0.38 FS failed their operating point
+in the same way in the CI run of commit 1b9151e, while the other ten runs
+finished within 0.074 % FS. A 1 Gohm leak from the CMC1 test pin to ground
+lets both points converge, and the loop bench now carries it. It moves CMC1
+by about 3 mV. Scratch copies of the two CI decks with the leak finished at
+0.038 and 0.030 % FS, and ``signoff sim`` of the loop bench with the leak
+gave 0.056 % FS at tt and 0.07 FS (the CI figure to the last digit), 0.056
+at ss_hot and 0.38 FS, 0.072 at ff_hot and 0.38 FS and 0.055 at ss_cold and
+-0.43 FS. A PMOS pseudo-resistor from CMC to VBP inside ota1 did not let the
+two points converge (the same scratch decks).
 
 1.17 Trim range with the larger input pair
 ------------------------------------------

@@ -165,9 +165,11 @@ the user time of ``signoff sim ... trim_drift --corner tt --samples 2``.
 The loop figure is the CPU time that ``ps`` showed for the tt loop runs of
 the CI run of commit 004980e, shortly before they ended. That run
 (``bash .ci/run`` in a fresh clone) took 73 minutes (4399 s) and 514
-CPU-minutes on 8 cores. CI aims at 30 minutes and 180 CPU-minutes, which
-this misses, and on 2 cores the same run would exceed CI's 120-minute
-limit.
+CPU-minutes on 8 cores. The CI run of commit 1b9151e, with the redesigned
+ota1, took 71 minutes (4285 s) and 477 CPU-minutes; its benches were not
+timed one by one, so the table keeps the earlier figures. CI aims at 30
+minutes and 180 CPU-minutes, which both runs miss, and on 2 cores the same
+run would exceed CI's 120-minute limit.
 
 .. list-table::
    :header-rows: 1

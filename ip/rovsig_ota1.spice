@@ -10,7 +10,7 @@
 * The sinks and PMOS sources are long for low flicker noise, so each gets a
 * diode of its own length, fed from the bias block's unit devices. The PMOS
 * cascode gate sits one strongly inverted diode below VDD, which leaves about
-* 0.16 V across the sources with cascodes in weak inversion.
+* 0.17 V across the sources with cascodes in weak inversion.
 XLP    NBL    VBP    VDD    VDD  sg13_lv_pmos w=10u  l=1u   ng=1  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u $ 4 uA, the reference diode's size
 XLN    NBL    NBL    VSS    VSS  sg13_lv_nmos w=10u  l=8u   ng=1  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u $ one sink finger
 XLM    PBL    VBN    VSS    VSS  sg13_lv_nmos w=4u   l=1u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ 4 uA
@@ -40,8 +40,8 @@ XMSN   FOLDN  NBL    VSS    VSS  sg13_lv_nmos w=190u l=8u   ng=19 as=34p    ad=3
 * ----------------------------------------------------------------------------
 XMNP   OUTP   GBP    FOLDP  VSS  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.5p   ad=6.8p   ps=53.4u  pd=42.72u $ boosted, weak inversion for headroom
 XMNN   OUTN   GBN    FOLDN  VSS  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.5p   ad=6.8p   ps=53.4u  pd=42.72u $ boosted, weak inversion for headroom
-XMPP   UPP    PBL    VDD    VDD  sg13_lv_pmos w=140u l=4u   ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u $ 20 uA, long for flicker, wide for 0.16 V
-XMPN   UPN    PBL    VDD    VDD  sg13_lv_pmos w=140u l=4u   ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u $ 20 uA, long for flicker, wide for 0.16 V
+XMPP   UPP    PBL    VDD    VDD  sg13_lv_pmos w=140u l=4u   ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u $ 20 uA, long for flicker, wide for 0.17 V
+XMPN   UPN    PBL    VDD    VDD  sg13_lv_pmos w=140u l=4u   ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u $ 20 uA, long for flicker, wide for 0.17 V
 XMQP   OUTP   PCL    UPP    VDD  sg13_lv_pmos w=200u l=0.5u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u $ weak inversion, gm ro near 40 at 0.16 V
 XMQN   OUTN   PCL    UPN    VDD  sg13_lv_pmos w=200u l=0.5u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u $ weak inversion, gm ro near 40 at 0.16 V
 

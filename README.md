@@ -65,38 +65,40 @@ and CMC2 are left open in use.
 
 ## 3. Results
 
-The figures below come from the sign-off run of CI on commit 004980e
+The figures below come from the sign-off run of CI on commit 1b9151e
 (`bash .ci/run` in a fresh clone with an empty HOME, `signoff run
 signoff/rovsig.toml`, 2026-12-23), on the schematics with junction areas
 and estimated wire loads. Worst is over the corners tt, ss_cold, ss_hot and
-ff_hot unless the row names one.
+ff_hot unless the row names one. That run ended SIGNOFF FAIL, because the
+ss_cold loop runs at 0.07 and 0.38 FS failed their operating point. The
+loop bench now holds CMC1 with a 1 Gohm leak (design notes, note 1.16).
 
 | Row | Limit | Figure (worst) | Status |
 |---|---|---|---|
-| loop_typical, error at tt (-0.43, 0.07 and 0.38 FS) | 0.3 % FS | 0.053 % FS (-0.43 FS) | met |
-| loop, error at every corner | 0.3 % FS | 0.085 % FS (ss_hot, -0.43 FS) | met |
-| power at tt | 0.8 mW | 0.281 mW | met |
-| ota1_gain | 60 dB | 61.0 dB (ss_hot) | met |
-| ota1_phase_margin | 60 deg | 75.4 deg (ss_cold) | met |
-| ota1_cm_phase_margin | 45 deg | 76.0 deg (ss_cold) | met |
-| ota2_phase_margin | 60 deg | 73.6 deg (ff_hot) | met |
-| ota2_cm_phase_margin | 45 deg | 70.3 deg (ss_cold) | met |
-| settling | 0.1 % | 0.018 % (ss_hot) | met |
-| settle_step (own row) | 0.2 V | 0.224 V (ss_hot) | met |
-| noise (estimate from .noise plus kT/C) | 15 uVrms | 39.6 uVrms (ss_hot) | open |
-| offset_trimmed, after trim, 20 samples at tt | 0.5 mV | 0.305 mV | met |
-| offset_sigma, before trim, 20 samples | reported | 1.87 mV | reported |
-| trim_range | 15 mV | 15.2 mV (ss_cold) | met |
-| offset_drift (stretch), after trim | 1.5 mV | no value: sample 10 fails its operating point | stretch, open |
-| startup | 10 us | 10.3 us (ss_cold) | open |
+| loop_typical, error at tt (-0.43, 0.07 and 0.38 FS) | 0.3 % FS | 0.065 % FS (0.38 FS) | met |
+| loop, error at every corner | 0.3 % FS | 0.074 % FS (ff_hot, 0.38 FS) on 10 of 12 runs | two runs gave no value |
+| power at tt | 0.8 mW | 0.353 mW | met |
+| ota1_gain | 60 dB | 76.9 dB (ss_hot) | met |
+| ota1_gain_swing, 0.21 V a side (own row) | 60 dB | 72.0 dB (ss_hot) | met |
+| ota1_phase_margin | 60 deg | 81.6 deg (ff_hot) | met |
+| ota1_cm_phase_margin | 45 deg | 89.6 deg (ff_hot) | met |
+| ota2_phase_margin | 60 deg | 73.4 deg (ff_hot) | met |
+| ota2_cm_phase_margin | 45 deg | 69.3 deg (ss_cold) | met |
+| settling | 0.1 % | 0.065 % (ss_cold) | met |
+| settle_step (own row) | 0.2 V | 0.224 V (ff_hot) | met |
+| noise (estimate from .noise plus kT/C) | 15 uVrms | 12.9 uVrms (ff_hot) | met |
+| offset_trimmed, after trim, 20 samples at tt | 0.5 mV | 0.338 mV | met |
+| offset_sigma, before trim, 20 samples | reported | 0.154 mV | reported |
+| trim_range | 15 mV | 19.0 mV (ss_cold) | met |
+| offset_drift (stretch), after trim, 20 samples | 1.5 mV | 0.391 mV | stretch, met |
+| startup | 10 us | 10.7 us (ss_cold) | open |
 | quantizer_decision (own row) | 20 ns | 4.26 ns (ss_cold) | met |
 | clock gaps, lead and phase-2 width (own rows) | 2 to 6 ns, 1 to 3 ns, 182 ns | 2.62 to 4.98 ns, 1.21 to 2.46 ns, 187.8 ns | met |
 
 The model rows (sndr, model_agreement), the decimator's bench and flow
 rows and the layout are not built yet. `signoff/pending` lists them with
-every open row and its reason. The run took 73 minutes and 514 CPU-minutes
-on 8 cores, of which the twelve whole-loop runs took about 26 CPU-minutes
-each.
+every open row and its reason. The run took 71 minutes (4285 s) and 477
+CPU-minutes on 8 cores.
 
 
 ## 4. Sign-off
