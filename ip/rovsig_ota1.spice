@@ -16,7 +16,7 @@ XLN    NBL    NBL    VSS    VSS  sg13_lv_nmos w=10u  l=8u   ng=1  as=3.4p   ad=3
 XLM    PBL    VBN    VSS    VSS  sg13_lv_nmos w=4u   l=1u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ 4 uA
 XLD    PBL    PBL    VDD    VDD  sg13_lv_pmos w=32u  l=4u   ng=4  as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 4 uA, source density
 XLQ    PCL    VBN    VSS    VSS  sg13_lv_nmos w=4u   l=1u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA
-XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 36 times the cascodes' density
+XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 20 times the cascodes' density
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -64,7 +64,7 @@ XBMN   GBN    BDN    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.
 * ----------------------------------------------------------------------------
 * Differential load
 * ----------------------------------------------------------------------------
-* Sets the loop's crossover near 15 MHz, well under the folding and booster
+* Sets the loop's crossover near 10 MHz, well under the folding and booster
 * poles, and narrows the band of the sampled thermal noise.
 XCD    OUTP   OUTN   cap_cmim w=40u l=40u $ 2.4 pF, 4.8 pF a side differentially
 
