@@ -82,90 +82,16 @@ if op_cm_shift_mv > 10
   echo "Error: operating point moves the output common mode by $&op_cm_shift_mv mV"
 end
 
-* Loop gain by two injections: one into the summing node and one into the
-* output give the OTA's transconductance G, its output admittance Yo and
-* the summing node's admittance Yg, with Yf the feedback branch, so that
-* T = G Yf / (Yo Yg + Yf (Yo + Yg)). The same holds for the common-mode
-* loop through CMC2. The holds across Ci and to CMC2 sit in Yf.
-foreach st 2 1
-  alterparam state = $st
-  alterparam inject = 1
-  reset
-  ac dec 20 10 1e10
-  let vga = v(vg2n) - v(vg2p)
-  let voa = v(v2p) - v(v2n)
-  set pa = "$curplot"
-  alterparam inject = 2
-  reset
-  ac dec 20 10 1e10
-  let vga = {$pa}.vga
-  let voa = {$pa}.voa
-  let vgb = v(vg2n) - v(vg2p)
-  let vob = v(v2p) - v(v2n)
-  let yf = j(2*pi*frequency)*$ci + $&ghold
-  let det = vga*vob - vgb*voa
-  let ra = -yf*(voa - vga)
-  let rb = 1 - yf*(vob - vgb)
-  let gota = (ra*vob - rb*voa)/det
-  let yo = (vga*rb - vgb*ra)/det
-  let yg = (1 - yf*(vga - voa))/vga
-  let tloop = gota*yf/(yo*yg + yf*(yo + yg))
-  let tmag = mag(tloop)
-  let tph = 180/pi*cph(tloop)
-  meas ac fu when tmag=1 fall=1
-  meas ac phu find tph at=fu
-  let x = 180 + phu
-  set pm$st = "$&x"
-  let x = fu/1e6
-  set fu$st = "$&x"
-  let x = db(mag(gota[0]/yo[0]))
-  set gain$st = "$&x"
-
-  alterparam inject = 3
-  reset
-  ac dec 20 10 1e10
-  let vca = v(cmc2)
-  let voa = (v(v2p) + v(v2n))/2
-  set pa = "$curplot"
-  alterparam inject = 4
-  reset
-  ac dec 20 10 1e10
-  let vca = {$pa}.vca
-  let voa = {$pa}.voa
-  let vcb = v(cmc2)
-  let vob = (v(v2p) + v(v2n))/2
-  if $st = 2
-    let yf = j(2*pi*frequency)*$csns2 + 2*$&ghold
-  else
-    let yf = j(2*pi*frequency)*$csns1 + 2*$&ghold
-  end
-  let det = vca*vob - vcb*voa
-  let ra = -yf*(voa - vca)
-  let rb = 1 - yf*(vob - vcb)
-  let gcm = (ra*vob - rb*voa)/det
-  let yo = (vca*rb - vcb*ra)/det
-  let yg = (1 - yf*(vca - voa))/vca
-  let tcm = gcm*yf/(yo*yg + yf*(yo + yg))
-  let tcmag = mag(tcm)
-  let tcph = 180/pi*cph(tcm)
-  meas ac fcm when tcmag=1 fall=1
-  meas ac phcm find tcph at=fcm
-  let x = 180 + phcm
-  set cm$st = "$&x"
-end
+* loop margins of both switch states
+set sump = vg2p
+set sumn = vg2n
+set outp = v2p
+set outn = v2n
+set cmc = cmc2
+source benches/loop_margins.ngs
 
 let dc_gain_db = $gain2
 let dc_gain_phase1_db = $gain1
-let pm_phase2_deg = $pm2
-let pm_phase1_deg = $pm1
-let pm_deg = (pm_phase2_deg + pm_phase1_deg - abs(pm_phase2_deg - pm_phase1_deg))/2
-let fu_phase2_mhz = $fu2
-let fu_phase1_mhz = $fu1
-let cm_pm_phase2_deg = $cm2
-let cm_pm_phase1_deg = $cm1
-let cm_pm_deg = (cm_pm_phase2_deg + cm_pm_phase1_deg - abs(cm_pm_phase2_deg - cm_pm_phase1_deg))/2
 print dc_gain_db dc_gain_phase1_db
-print pm_deg pm_phase2_deg pm_phase1_deg fu_phase2_mhz fu_phase1_mhz
-print cm_pm_deg cm_pm_phase2_deg cm_pm_phase1_deg
 .endc
 .end
