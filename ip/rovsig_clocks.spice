@@ -61,10 +61,12 @@ XN1  E1 N1   VDD VSS rovsig_clocks_inv wn=1u wp=2u  $ pre-driver, fanout 4
 XP1  N1 P1   VDD VSS rovsig_clocks_inv wn=4u wp=8u  $ 150 fF of gates plus wire
 XP1B E1 P1B  VDD VSS rovsig_clocks_inv wn=4u wp=8u  $ 150 fF of gates plus wire
 
+* Keep the lead receivers XH1 and XH2 at 4u of NMOS or less. From 4.75u up,
+* the quantizer deck fails its operating point at ss_cold.
 XF1  E1 F1   VDD VSS rovsig_clocks_inv wn=1u wp=2u   $ drives the lead RC
-XRL1 F1 G1   VSS rppd w=0.5u l=15u                   $ 8 kohm of the lead delay
+XRL1 F1 G1   VSS rppd w=0.5u l=18.2u                 $ 9.4 kohm, centres the lead (1.41 ns ff_hot, 2.58 ns ss_cold)
 XCL1 G1 VSS  cap_cmim w=11u l=11u                    $ 183 fF of the lead delay
-XH1  G1 H1   VDD VSS rovsig_clocks_inv wn=2u wp=4u   $ RC receiver, fans out to 18 um
+XH1  G1 H1   VDD VSS rovsig_clocks_inv wn=4u wp=8u   $ RC receiver, fanout 1.3 passes the slow RC edge on quickly
 XN1D H1 N1D  VDD VSS rovsig_clocks_inv wn=1u wp=2u   $ pre-driver, fanout 4
 XP1D N1D P1D VDD VSS rovsig_clocks_inv wn=4u wp=8u   $ 150 fF of gates plus wire
 XP1DB H1 P1DB VDD VSS rovsig_clocks_inv wn=4u wp=8u  $ 150 fF of gates plus wire
@@ -81,9 +83,9 @@ XP2  N2 P2   VDD VSS rovsig_clocks_inv wn=4u wp=8u  $ 150 fF of gates plus wire
 XP2B E2 P2B  VDD VSS rovsig_clocks_inv wn=4u wp=8u  $ 150 fF of gates plus wire
 
 XF2  E2 F2   VDD VSS rovsig_clocks_inv wn=1u wp=2u   $ drives the lead RC
-XRL2 F2 G2   VSS rppd w=0.5u l=15u                   $ 8 kohm of the lead delay
+XRL2 F2 G2   VSS rppd w=0.5u l=18.2u                 $ 9.4 kohm, centres the lead (1.41 ns ff_hot, 2.58 ns ss_cold)
 XCL2 G2 VSS  cap_cmim w=11u l=11u                    $ 183 fF of the lead delay
-XH2  G2 H2   VDD VSS rovsig_clocks_inv wn=2u wp=4u   $ RC receiver, fans out to 20 um
+XH2  G2 H2   VDD VSS rovsig_clocks_inv wn=4u wp=8u   $ RC receiver, fanout 1.6 passes the slow RC edge on quickly
 XN2D H2 N2D  VDD VSS rovsig_clocks_inv wn=1u wp=2u   $ pre-driver, fanout 4
 XP2D N2D P2D VDD VSS rovsig_clocks_inv wn=4u wp=8u   $ 150 fF of gates plus wire
 XP2DB H2 P2DB VDD VSS rovsig_clocks_inv wn=4u wp=8u  $ 150 fF of gates plus wire
