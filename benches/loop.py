@@ -27,6 +27,7 @@ EDGE_STEPS = 10
 GUARD_S    = 20e-9
 GUARD_STEP = 0.5e-9
 MAX_STEP_S = 5e-9
+RELTOL     = 3e-4
 RELEASE_S  = 1e-6
 TRIM_CODE  = 32
 R_SUPPLY   = 0.5
@@ -208,6 +209,10 @@ def deck_text(setup):
         "* diverges leaves the OSDI devices at its last iterate, and the ss_cold point",
         "* at -0.43 FS then failed every later method.",
         ".option noopiter",
+        "",
+        "* Three times the sign-off reltol cuts the run by a fifth and moved the decoded",
+        "* result by at most 0.006 % FS at tt (design notes, note 1.18).",
+        f".option reltol={RELTOL:g}",
         f".save {SAVED}",
         f".tran 1n {stop:.9g} 0 {MAX_STEP_S:g}",
         "",

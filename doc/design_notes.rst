@@ -7,7 +7,8 @@ Rovsig Design Notes
 
 Each note below records a failure met while the design was built, with its
 cause and the fix that was carried into the design or the bench. Notes 1.1
-to 1.11 come from the first cut and 1.12 to 1.17 from the redesign of ota1.
+to 1.11 come from the first cut, 1.12 to 1.17 from the redesign of ota1 and
+1.18 onwards from closing the corners.
 Figures called scratch come from sizing decks run by hand at tt outside the
 repository, which are not kept. The others name the ``signoff sim`` or CI
 run that made them.
@@ -197,7 +198,9 @@ quantizer bench in the CI run of commit 8ffcea5.
    * - The top-plate lead is 1.21 ns at ff_hot against its 1 ns minimum.
      - The lead is set by an RC of about 8 kohm (rppd) and 183 fF, which
        is shortest with the bcs sheet resistance of 234 ohm and fast gates.
-     - None yet. The row is met with 0.21 ns to spare.
+     - The lead rppd is now 18.2 um (9.4 kohm) and the lead receivers
+       4u/8u, so the lead is 1.41 ns at ff_hot and 2.58 ns at ss_cold,
+       0.41 ns inside each limit (note 1.19).
 
 1.12 Flicker noise of the first OTA
 -----------------------------------
@@ -301,3 +304,86 @@ at ss_cold and 0.89 mV at ff_hot and a short side of 19.0 mV at ss_cold
 CI run). The worst residual of the 20 samples at tt is 0.338 mV, and the
 offset before trim has a sigma of 0.154 mV, down from 1.87 mV with the
 first cut's smaller devices.
+
+1.18 Whole-loop run time
+------------------------
+
+Each whole-loop run took about 26 CPU-minutes, and the twelve runs of the
+sign-off took most of the CI run of commit 1b9151e (71 minutes and 477
+CPU-minutes on 8 cores against 30 minutes and 180 CPU-minutes). A
+transient of the first 20 us at tt spent 89 % of its time evaluating the
+devices, about 1.3 ms for each Newton iteration of the 323 PSP transistors,
+and took about 960 time points a clock cycle. Over half of them come from
+the CLK corners every 0.5 ns after each edge, because ngspice starts the
+step after every breakpoint at a tenth of the corner spacing. The KLU
+solver left the time unchanged, as expected with the solve at 8 % of it.
+
+A changed tolerance or corner window is kept only where the decoded result
+moves by at most 0.02 % FS and the power by at most 1 % at each of the
+three inputs at tt. Scratch copies of the loop deck on the netlists of
+commit 1b9151e, without supply decoupling, gave the figures below. The
+times are wall times with five to nine simulations sharing the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Setting
+     - -0.43 FS
+     - 0.07 FS
+     - 0.38 FS
+   * - reltol 1e-4, corners for 20 ns (present)
+     - -0.429626, 1604 s
+     - 0.070564, 1530 s
+     - 0.380623, 1548 s
+   * - reltol 1e-3, corners for 20 ns
+     - -0.429321, 915 s
+     - 0.070564, 938 s
+     - 0.380577, 941 s
+   * - reltol 1e-3, corners for 14 ns
+     - -0.429306, 882 s
+     - 0.070549, 888 s
+     - 0.380577, 884 s
+   * - reltol 1e-4, corners for 14 ns
+     - -0.429588, 1411 s
+     - 0.070564, 1431 s
+     - 0.380676, 1408 s
+   * - reltol 3e-4, corners for 14 ns
+     - -0.429459, 1044 s
+     - 0.070564, 1205 s
+     - 0.380615, 1134 s
+   * - reltol 3e-4, corners for 20 ns (kept)
+     - -0.429588, 1196 s
+     - 0.070549, 1273 s
+     - 0.380676, 1215 s
+
+A reltol of 1e-3 moved the result at -0.43 FS by 0.031 % FS, so it was
+rejected, although it saved 40 %. A reltol of 3e-4 with corners for 14 ns
+moved it by at most 0.017 % FS and the power by under 0.1 % and saved a
+third. Two loop runs at ss_cold (0.38 and -0.43 FS) with that setting, the
+supply decoupling and the present clocks finished at 0.019 and 0.055 % FS,
+but their time points show the circuit still switching past the window:
+about 30 points in each 2 ns from 14 to 18 ns after a CLK edge, against 18
+in the quiet part of the window and 2 to 4 after the switching ends. The corners
+therefore stay for 20 ns, and the loop bench runs at a reltol of 3e-4,
+which moved the result by at most 0.006 % FS and the power by under 0.1 %
+and saves about a fifth. The decoded result moves by that much for a small
+change of the circuit too: the 1 Gohm CMC1 leak moved it by 0.018 % FS at
+-0.43 FS.
+
+1.19 Top-plate lead at ff_hot
+-----------------------------
+
+The lead of each top-plate phase over its delayed phase was 1.21 ns at
+ff_hot and 2.46 ns at ss_cold against its 1 to 3 ns window. The RC of the
+lead (rppd and cap_cmim) spreads by a ratio of 1.46 between those corners,
+and the 2u/4u receiver on the slow RC edge added 0.50 ns more. With the
+lead rppd at 18.2 um (9.4 kohm) and 4u/8u receivers, the lead is 1.41 ns at
+ff_hot, 2.58 ns at ss_cold and 1.54 to 2.10 ns at the supply crossings
+(``signoff sim`` of quantizer at each corner and with ``--at vdd``), and
+the gaps moved by under 10 ps. Receivers of 5u/10u and wider lost the
+quantizer deck's operating point at ss_cold, the first receiver's NMOS
+width deciding it, so the receivers stay at 4u/8u with a comment. A second
+receiver for the selects and wider pre-drivers each cut gap21 at ff_hot
+and were dropped. The loop at tt and 0.07 FS gave 0.0564 % FS and
+0.3537 mW after the change.

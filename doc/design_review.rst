@@ -147,7 +147,9 @@ open.
        the kit's OSDI devices from the diverged iterate (design notes,
        note 1.10). The loop bench cuts the CLK and RESET_N ramps into
        0.2 ns segments and holds a CLK corner every 0.5 ns for 20 ns after
-       each edge, and its operating point starts with gmin stepping.
+       each edge, and its operating point starts with gmin stepping. The
+       top level carries 350 pF of cap_cmim between VDD and VSS, sized
+       from the 1.5 pC that the drivers draw at each CLK edge.
      - The 12 loop runs of the sign-off (``loop_typical``, ``loop``,
        ``power``) and scratch runs of the loop deck at five more inputs
        and corners, named in note 1.10.

@@ -28,6 +28,13 @@ XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
 XQ     VDD VSS V2P V2N STRB RST D BS rovsig_quantizer
 
 * ----------------------------------------------------------------------------
+* Supply decoupling
+* ----------------------------------------------------------------------------
+* The switch drivers draw about 1.5 pC from VDD at each CLK edge (loop bench,
+* tt), so 350 pF holds the step under 5 mV with no help from the supply pin.
+XDEC   VDD    VSS    cap_cmim w=70u l=70u m=48 $ 48 units of 7.4 pF, 0.24 mm2
+
+* ----------------------------------------------------------------------------
 * Wire loads between blocks
 * ----------------------------------------------------------------------------
 * Clock lines run across both integrators, about 1 mm of Metal2 each.

@@ -132,6 +132,7 @@ def test_deck(environ):
     assert after_fall[-1] == pytest.approx(PERIOD_S / 2 + 2e-9 + loop.GUARD_S)
     assert max(b - a for a, b in zip(after_fall, after_fall[1:])) == pytest.approx(loop.GUARD_STEP)
     assert ".option noopiter" in cards
+    assert f".option reltol={loop.RELTOL:g}" in cards
     assert "rleak    cmc1 0 1e+09" in cards
     reset = _pwl(text, "vreset")
     assert reset[0] == (0.0, 0.0)

@@ -40,7 +40,7 @@ The table below lists each block and its file.
 | rovsig_quantizer | `ip/rovsig_quantizer.spice` | PMOS-input StrongARM latch, NOR SR latch, output buffer |
 | rovsig_clocks | `ip/rovsig_clocks.spice` | Non-overlapping phases, delayed phases, DAC selects, strobe, reset |
 | rovsig_trim | `ip/rovsig_trim.spice` | 6-bit binary-weighted steered current DAC |
-| rovsig | `ip/rovsig.spice` | Top level |
+| rovsig | `ip/rovsig.spice` | Top level, with 350 pF of cap_cmim supply decoupling |
 | rovsig_sinc3 | `rtl/rovsig_sinc3.sv` | Sinc3 decimator, decimation 64, asynchronous active-low reset |
 
 One capacitor unit is a 10 x 10 um cap_cmim of about 152 fF.
