@@ -37,6 +37,8 @@ GROUPS = {
     "trim":       ["xtrim"],
     "bias":       ["xbias", "xint1.xota.xl*"],
     "stage2":     ["xint2"],
+    "quantizer":  ["xq"],
+    "clocks":     ["xclk"],
     "bench":      ["r*"],
 }
 # The switches, the capacitor plates and the bench's source resistors sit in
@@ -105,8 +107,12 @@ def settings(environ):
 # ------------------------------------------------------------------------------
 HOLDS = """\
 * Clocked transient, ending after an even number of integrations
-tran 0.5n $&tstop_op
+tran 0.5n $&tstop_op 0 5n
 let last = length(time) - 1
+let x = 1000*abs(v(v1p)[last] - v(v1n)[last])
+if x > 20
+  echo "Error: the clocked transient ends with v1 at $&x mV"
+end
 let x = 2*v(vg1p)[last] - v(v1n)[last]
 set g1p = "$&x"
 let x = 2*v(vg1n)[last] - v(v1p)[last]
@@ -150,10 +156,6 @@ def deck_text(setup):
         f'.include "{setup.netlist}"',
         f'.include "{FIXTURE}"',
         ".param refp_ac = 1",
-        "",
-        "* Quantizer input load on integ2",
-        "CQP    V2P    VSS    20f",
-        "CQN    V2N    VSS    20f",
         "",
         "* Cs1 from the capacitor corner, the temperature in kelvin and the clock",
         "VCS1   cs1_v  0      {10*(100*cap_carea+1.6e-15)*1e12}",

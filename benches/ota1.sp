@@ -6,10 +6,6 @@
 .include integ1_blocks.inc
 .include integ1_fixture.inc
 
-* Quantizer input load on integ2
-CQP    V2P    VSS    20f
-CQN    V2N    VSS    20f
-
 * Ci1 and the CMFB capacitance between the outputs and CMC1, which in
 * phase 1 also holds the refresh capacitors
 VCI1   ci1_v  0      {40*(100*cap_carea+1.6e-15)*1e12}
@@ -30,8 +26,12 @@ ICM    0      CMC1   dc 0 ac {inject==3 ? 1 : 0}
 
 .control
 * clocked transient, ending after an even number of integrations
-tran 0.5n $&tstop_op
+tran 0.5n $&tstop_op 0 5n
 let last = length(time) - 1
+let x = 1000*abs(v(v1p)[last] - v(v1n)[last])
+if x > 20
+  echo "Error: the clocked transient ends with v1 at $&x mV"
+end
 let x = 2*v(vg1p)[last] - v(v1n)[last]
 set g1p = "$&x"
 let x = 2*v(vg1n)[last] - v(v1p)[last]

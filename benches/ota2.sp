@@ -6,17 +6,6 @@
 .include integ1_blocks.inc
 .include integ1_fixture.inc
 
-.include ../ip/rovsig_quantizer.spice
-
-* ----------------------------------------------------------------------------
-* Quantizer as the load of integ2
-* ----------------------------------------------------------------------------
-* Strobed in phase 1 of the transient, held in reset for the AC states
-VSTRB  strb_s 0 pulse(0 {state==0 ? vdd : 0} 3n 1n 1n {tper/2-7n} {tper})
-RSTRB  strb_s STRB   50
-XQ     VDD VSS V2P V2N STRB RST D BS rovsig_quantizer
-CBS    BS     VSS    100f
-
 * Ci2 and the CMFB capacitance between the outputs and CMC2, which in
 * phase 1 also holds the refresh capacitors
 VCI2   ci2_v  0      {8*(100*cap_carea+1.6e-15)*1e12}
@@ -37,8 +26,12 @@ ICM    0      CMC2   dc 0 ac {inject==3 ? 1 : 0}
 
 .control
 * clocked transient, ending after an even number of integrations
-tran 0.5n $&tstop_op
+tran 0.5n $&tstop_op 0 5n
 let last = length(time) - 1
+let x = 1000*abs(v(v1p)[last] - v(v1n)[last])
+if x > 20
+  echo "Error: the clocked transient ends with v1 at $&x mV"
+end
 let x = 2*v(vg1p)[last] - v(v1n)[last]
 set g1p = "$&x"
 let x = 2*v(vg1n)[last] - v(v1p)[last]

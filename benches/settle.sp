@@ -4,10 +4,11 @@
 * ============================================================================
 * The integrators leave reset at the start of a phase 2 whose CLK low is
 * stretched to 650 ns, so the value 180 ns in can be compared with a settled
-* one. The step is the largest the loop makes: x = -0.5 FS with D = 1.
+* one. The step is the largest the loop makes: x = 0.5 FS with D = -1, the
+* decision that the quantizer holds from reset until its first strobe.
 .param vdd=1.2 vcm=0.6 vref=0.6 fclk=2.56e6
 .param tper = {1/fclk}
-.param xin  = -0.5
+.param xin  = 0.5
 .param trel = {6.25*tper}
 
 .include ../ip/rovsig_bias.spice
@@ -17,6 +18,7 @@
 .include ../ip/rovsig_integ1.spice
 .include ../ip/rovsig_ota2.spice
 .include ../ip/rovsig_integ2.spice
+.include ../ip/rovsig_quantizer.spice
 
 * ----------------------------------------------------------------------------
 * Supply, references and input
@@ -36,7 +38,7 @@ VINN   inn_s  0      {vcm-xin*vref/2}
 RINN   inn_s  INN    100
 
 * ----------------------------------------------------------------------------
-* Clock, reset, decision and trim
+* Clock, reset and trim
 * ----------------------------------------------------------------------------
 * CLK starts high, so the operating point has phase 1, and stops low after
 * the falling edge at which reset is released
@@ -45,8 +47,6 @@ BCLK   clk_s  0      v = {vdd}*v(clk_n)*(time < {6.5*tper+10n} ? 1 : 0)
 RCLK   clk_s  CLK    50
 VRES   res_s  0      pwl(0 0 {trel} 0 {trel+2n} {vdd})
 RRES   res_s  RESET_N 50
-VD     d_s    0      {vdd}
-RD     d_s    D      1k
 VT5    t5_s   0      {vdd}
 RT5    t5_s   T5     1k
 RT4    0      T4     1k
@@ -68,9 +68,35 @@ XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBN VBNC
 XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
 +      V2P V2N VG2P VG2N CMC2 rovsig_integ2
-CQP    V2P    VSS    20f
-CQN    V2N    VSS    20f
-CSTRB  STRB   VSS    30f
+XQ     VDD VSS V2P V2N STRB RST D BS rovsig_quantizer
+CBS    BS     VSS    100f
+
+* ----------------------------------------------------------------------------
+* Wire loads between blocks, as in the top level
+* ----------------------------------------------------------------------------
+XWP1   P1     VSS    cparasitic c=60f
+XWP1B  P1B    VSS    cparasitic c=60f
+XWP1D  P1D    VSS    cparasitic c=60f
+XWP1DB P1DB   VSS    cparasitic c=60f
+XWP2   P2     VSS    cparasitic c=60f
+XWP2B  P2B    VSS    cparasitic c=60f
+XWP2D  P2D    VSS    cparasitic c=60f
+XWP2DB P2DB   VSS    cparasitic c=60f
+XWSP   SELP   VSS    cparasitic c=50f
+XWSPB  SELPB  VSS    cparasitic c=50f
+XWSN   SELN   VSS    cparasitic c=50f
+XWSNB  SELNB  VSS    cparasitic c=50f
+XWRST  RST    VSS    cparasitic c=30f
+XWRSTB RSTB   VSS    cparasitic c=30f
+XWV1P  V1P    VSS    cparasitic c=20f
+XWV1N  V1N    VSS    cparasitic c=20f
+XWV2P  V2P    VSS    cparasitic c=10f
+XWV2N  V2N    VSS    cparasitic c=10f
+XWD    D      VSS    cparasitic c=10f
+XWFP   FOLDP  VSS    cparasitic c=10f
+XWFN   FOLDN  VSS    cparasitic c=10f
+XWCMI  VCMI   VSS    cparasitic c=30f
+XWOCM  VOCM   VSS    cparasitic c=30f
 
 .save v(v1p) v(v1n) v(p2) v(VDD) v(tper_v)
 VTPER  tper_v 0      {tper}

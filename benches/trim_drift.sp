@@ -6,75 +6,79 @@
 .include integ1_blocks.inc
 .include integ1_fixture.inc
 
-* Quantizer input load on integ2
-CQP    V2P    VSS    20f
-CQN    V2N    VSS    20f
 .include trim_null.inc
+
+* The operating points start with gmin stepping, because a plain Newton pass
+* fails on this deck.
+.option noopiter
 
 .control
 * trim at the corner temperature, as production does
-set pass = 0
-set drift = 0
-foreach temperature none -40 85
-  if $pass > 0
-    option temp=$temperature
+* The figures move by under a microvolt for a millivolt of hold, so the
+* clocked transient runs at reltol 1e-3.
+option reltol=1e-3
+tran 0.5n $&tstop_op 0 5n
+option reltol=1e-4
+let last = length(time) - 1
+let x = 1000*abs(v(v1p)[last] - v(v1n)[last])
+if x > 20
+  echo "Error: the clocked transient ends with v1 at $&x mV"
+end
+let x = 2*v(vg1p)[last] - v(v1n)[last]
+alterparam hold1p = $&x
+let x = 2*v(vg1n)[last] - v(v1p)[last]
+alterparam hold1n = $&x
+let x = 3*v(cmc1)[last] - v(v1p)[last] - v(v1n)[last]
+alterparam holdc1 = $&x
+let x = 2*v(vg2p)[last] - v(v2n)[last]
+alterparam hold2p = $&x
+let x = 2*v(vg2n)[last] - v(v2p)[last]
+alterparam hold2n = $&x
+let x = 3*v(cmc2)[last] - v(v2p)[last] - v(v2n)[last]
+alterparam holdc2 = $&x
+let x = (v(vg1p)[last] + v(vg1n)[last])/2
+alterparam vgcm = $&x
+alterparam state = 2
+alterparam rnull = 1k
+reset
+
+* every code, nulled through the summing nodes
+dc vcode 0 63 0.05
+set best = 1e9
+set code = 0
+repeat 64
+  let k = 20*$code
+  let x = abs(v(code_s)[k] - $code)
+  if x > 0.01
+    echo "Error: sweep point $&k is not code $code"
   end
-  alterparam state = 0
-  alterparam rnull = 1T
-  reset
-  if $pass > 0
-    option temp=$temperature
+  let x = abs(1000*(v(vg1p)[k] - v(vg1n)[k]))
+  if x < $best
+    set best = "$&x"
+    set bestcode = $code
   end
-  tran 0.5n $&tstop_op
-  let last = length(time) - 1
-  let x = 2*v(vg1p)[last] - v(v1n)[last]
-  alterparam hold1p = $&x
-  let x = 2*v(vg1n)[last] - v(v1p)[last]
-  alterparam hold1n = $&x
-  let x = 3*v(cmc1)[last] - v(v1p)[last] - v(v1n)[last]
-  alterparam holdc1 = $&x
-  let x = 2*v(vg2p)[last] - v(v2n)[last]
-  alterparam hold2p = $&x
-  let x = 2*v(vg2n)[last] - v(v2p)[last]
-  alterparam hold2n = $&x
-  let x = 3*v(cmc2)[last] - v(v2p)[last] - v(v2n)[last]
-  alterparam holdc2 = $&x
-  let x = (v(vg1p)[last] + v(vg1n)[last])/2
-  alterparam vgcm = $&x
-  alterparam state = 2
-  alterparam rnull = 1k
-  if $pass = 0
-    set best = 1e9
-    set code = 0
-    repeat 64
-      alterparam code = $code
-      reset
-      op
-      let x = abs(1000*(v(vg1p) - v(vg1n)))
-      if x < $best
-        set best = "$&x"
-        set bestcode = $code
-      end
-      let x = $code + 1
-      set code = "$&x"
-    end
-    set trimmed = "$best"
-  else
-    alterparam code = $bestcode
-    reset
-    option temp=$temperature
-    op
-    let x = abs(1000*(v(vg1p) - v(vg1n)))
-    print x
-    if x > $drift
-      set drift = "$&x"
-    end
-  end
-  let x = $pass + 1
-  set pass = "$&x"
+  let x = $code + 1
+  set code = "$&x"
 end
 
-let residual_27c_mv = $trimmed
+* the trimmed offset at each end of the temperature range
+* The holds keep their values from the corner temperature. The trimmed
+* offset moves by nanovolts for a millivolt of hold, and a clocked
+* transient at each temperature would take two thirds of the deck's time.
+set drift = 0
+foreach temperature -40 85
+  alterparam code = $bestcode
+  reset
+  option temp=$temperature
+  op
+  let x = abs(1000*(v(vg1p) - v(vg1n)))
+  print x
+  if x > $drift
+    set drift = "$&x"
+  end
+end
+
+let residual_27c_mv = $best
 let best_code = $bestcode
 let drift_mv = $drift
 print residual_27c_mv best_code drift_mv

@@ -109,7 +109,7 @@ def test_deck(environ):
     assert not [card for card in cards if "/ip/" in card]
 
     control = cards[cards.index(".control"):]
-    assert control[:2] == [".control", "tran 0.5n $&tstop_op"]
+    assert control[:2] == [".control", "tran 0.5n $&tstop_op 0 5n"]
     assert control.index("alterparam state = 2") < control.index("reset") < control.index("op")
     assert "print op_v1_mv op_cm_shift_mv cs1_f tk_k fclk_hz" in control
     start = control.index("noise v(vg1n,vg1p) vrp dec 20 1 10000 1")
@@ -125,8 +125,8 @@ def test_fixture_holds_no_blocks():
     assert not re.search(r"(?im)^\.include", fixture)
     blocks = (ROOT / "benches" / "integ1_blocks.inc").read_text()
     assert re.findall(r"(?m)^\.include \.\./ip/(\S+)", blocks) == [
-        "rovsig_bias.spice", "rovsig_trim.spice", "rovsig_ota1.spice", "rovsig_integ1.spice",
-        "rovsig_ota2.spice", "rovsig_integ2.spice"]
+        "rovsig_bias.spice", "rovsig_trim.spice", "rovsig_clocks.spice", "rovsig_ota1.spice",
+        "rovsig_integ1.spice", "rovsig_ota2.spice", "rovsig_integ2.spice", "rovsig_quantizer.spice"]
     for deck in (ROOT / "benches").glob("*.sp"):
         includes = re.findall(r"(?m)^\.include (\S+)", deck.read_text())
         if "integ1_fixture.inc" in includes:
@@ -160,6 +160,10 @@ def test_fixture_holds_no_blocks():
     ("r.xbias.xcf4.r1", "bias"),
     ("n.xint2.xota.xm1.nsg13_lv_pmos", "stage2"),
     ("n.xint2.xs1pn.nsg13_lv_nmos", "stage2"),
+    ("n.xq.xminp.nsg13_lv_pmos", "quantizer"),
+    ("n.xq.xlq.xmpa.nsg13_lv_pmos", "quantizer"),
+    ("n.xclk.xp1.xmn.nsg13_lv_nmos", "clocks"),
+    ("n.xclk.xrg1.nr1", "clocks"),
     ("rsup", "bench"),
 ])
 def test_groups(device, group):
@@ -293,6 +297,7 @@ def test_command_fails(command, capsys, body, message):
     ("Error: no such vector onoise_spectrum", True),
     ("doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 1e-21: trouble with node", True),
     ("Error on line 12 :", True),
+    ("Error: the clocked transient ends with v1 at 150 mV", True),
     ("Warning: Dynamic gmin stepping failed", False),
     ("Note: Transient op finished successfully", False),
     ("No. of Data Rows : 121", False),
