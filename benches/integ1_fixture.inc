@@ -23,12 +23,19 @@
 .csparam ghold = {1/rhold}
 .csparam tstop_op = {16*tper-5n}
 
+* Every operating point starts with gmin stepping. A plain Newton pass fails
+* on this fixture, and at ss_cold the first point of the clocked transient
+* then fails every later method as well.
+.option noopiter
+
 * The clocked transient runs at x = -0.5 FS. Its decisions are -1 (from
 * reset), +1, +1, -1, -1, -1, -1, -1, and v1 and v2 are back at zero after
 * the eighth integration. In the loop equations each decision is taken on
 * at least 38 mV of v2, and still on 13 mV with v2 drifting by 12 mV a cycle
 * from offsets, whereas at x = 0 the fourth and eighth fall on v2 = 0. A
-* deck fails if v1 ends more than 20 mV from zero.
+* deck fails if v1 ends more than 40 mV from zero, since a wrong decision
+* leaves it a multiple of 75 mV away. At ss_cold the first integration out
+* of reset alone leaves about 23 mV.
 
 * ----------------------------------------------------------------------------
 * Supply and references

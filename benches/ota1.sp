@@ -29,7 +29,7 @@ ICM    0      CMC1   dc 0 ac {inject==3 ? 1 : 0}
 tran 0.5n $&tstop_op 0 5n
 let last = length(time) - 1
 let x = 1000*abs(v(v1p)[last] - v(v1n)[last])
-if x > 20
+if x > 40
   echo "Error: the clocked transient ends with v1 at $&x mV"
 end
 let x = 2*v(vg1p)[last] - v(v1n)[last]

@@ -8,10 +8,6 @@
 
 .include trim_null.inc
 
-* The operating points start with gmin stepping, because a plain Newton pass
-* fails on this deck.
-.option noopiter
-
 .control
 * clocked transient for the operating point
 * The figures move by under a microvolt for a millivolt of hold, so the
@@ -21,7 +17,7 @@ tran 0.5n $&tstop_op 0 5n
 option reltol=1e-4
 let last = length(time) - 1
 let x = 1000*abs(v(v1p)[last] - v(v1n)[last])
-if x > 20
+if x > 40
   echo "Error: the clocked transient ends with v1 at $&x mV"
 end
 let x = 2*v(vg1p)[last] - v(v1n)[last]
