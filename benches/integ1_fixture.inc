@@ -171,12 +171,12 @@ XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBN VBNC
 XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
 +      V2P V2N VG2P VG2N CMC2 rovsig_integ2
-XQ     VDD VSS V2P V2N STRB RST D BS rovsig_quantizer
-CBS    BS     VSS    100f
 
 * The held phases keep the quantizer in reset (STRB low). That is its state
 * through phase 2, while integ2 settles, and a strobed StrongARM would leave
 * the operating point a bistable latch to resolve.
+XQ     VDD VSS V2P V2N STRB RST D BS rovsig_quantizer
+CBS    BS     VSS    100f
 
 * ----------------------------------------------------------------------------
 * Wire loads between blocks, as in the top level
