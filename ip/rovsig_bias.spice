@@ -43,10 +43,13 @@ XN4    VBPC   VBN    VSS    VSS  sg13_lv_nmos w=2u  l=1u ng=1 as=0.68p ad=0.68p 
 * ----------------------------------------------------------------------------
 * Common-mode levels
 * ----------------------------------------------------------------------------
-* rhigh string, 20 units of 15 kohm at 4 uA: VOCM = VDD/2 and VCMI = VDD/4.
-XRS1   VDD    VOCM   VSS    rhigh w=1u l=110u b=0 $ 10 units
-XRS2   VOCM   VCMI   VSS    rhigh w=1u l=55u  b=0 $ 5 units
-XRS3   VCMI   VSS    VSS    rhigh w=1u l=55u  b=0 $ 5 units
+* rhigh string, 20 units of 3.75 kohm at 16 uA: VOCM = VDD/2 and VCMI = VDD/4.
+* The string is stiff so that the charge the integrators' summing nodes take
+* at power-up does not pull VCMI and VOCM, and the output common modes with
+* them, for several microseconds.
+XRS1   VDD    VOCM   VSS    rhigh w=1u l=27.5u  b=0 $ 10 units
+XRS2   VOCM   VCMI   VSS    rhigh w=1u l=13.75u b=0 $ 5 units
+XRS3   VCMI   VSS    VSS    rhigh w=1u l=13.75u b=0 $ 5 units
 
 * ----------------------------------------------------------------------------
 * Folding-node reference

@@ -8,13 +8,16 @@
 * Local bias
 * ----------------------------------------------------------------------------
 * The sinks and PMOS sources are long for low flicker noise, so each gets a
-* diode of its own length, fed from the bias block's unit devices. The PMOS
-* cascode gate sits one strongly inverted diode below VDD, which leaves about
-* 0.17 V across the sources with cascodes in weak inversion.
-XLP    NBL    VBP    VDD    VDD  sg13_lv_pmos w=10u  l=1u   ng=1  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u $ 4 uA, the reference diode's size
-XLN    NBL    NBL    VSS    VSS  sg13_lv_nmos w=10u  l=8u   ng=1  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u $ one sink finger
-XLM    PBL    VBN    VSS    VSS  sg13_lv_nmos w=4u   l=1u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ 4 uA
-XLD    PBL    PBL    VDD    VDD  sg13_lv_pmos w=32u  l=4u   ng=4  as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 4 uA, source density
+* diode of its own length. The two diodes run at 16 uA, because at 4 uA the
+* sinks' 24 pF of gate lagged VBP by microseconds at power-up, the tail
+* pulled both folding nodes to VDD and the boosters held the NMOS cascodes
+* off until the sinks caught up. The PMOS cascode gate sits one strongly
+* inverted diode below VDD, which leaves about 0.17 V across the sources
+* with cascodes in weak inversion.
+XLP    NBL    VBP    VDD    VDD  sg13_lv_pmos w=40u  l=1u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 16 uA, four reference-diode fingers
+XLN    NBL    NBL    VSS    VSS  sg13_lv_nmos w=40u  l=8u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ four sink fingers
+XLM    PBL    VBN    VSS    VSS  sg13_lv_nmos w=16u  l=1u   ng=4  as=4.08p  ad=2.72p  ps=26.04u pd=17.36u $ 16 uA
+XLD    PBL    PBL    VDD    VDD  sg13_lv_pmos w=128u l=4u   ng=16 as=24.48p ad=21.76p ps=150.1u pd=133.4u $ 16 uA, source density
 XLQ    PCL    VBN    VSS    VSS  sg13_lv_nmos w=4u   l=1u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA
 XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 20 times the cascodes' density
 
@@ -76,8 +79,8 @@ XCD    OUTP   OUTN   cap_cmim w=40u l=40u $ 2.4 pF, 4.8 pF a side differentially
 * integrator only holds, so the refresh steps stay out of the settling phase.
 XCSP   OUTP   CMC    cap_cmim w=10u l=10u $ one unit, a small load beside Ci1
 XCSN   OUTN   CMC    cap_cmim w=10u l=10u $ one unit, a small load beside Ci1
-XCRP   RTP    RBP    cap_cmim w=7u  l=7u  $ half the sense cap, CM settles in about 8 cycles
-XCRN   RTN    RBN    cap_cmim w=7u  l=7u  $ half the sense cap, CM settles in about 8 cycles
+XCRP   RTP    RBP    cap_cmim w=10u l=10u $ equal to the sense cap, the CM error halves each cycle
+XCRN   RTN    RBN    cap_cmim w=10u l=10u $ equal to the sense cap, the CM error halves each cycle
 XS1PN  RTP    P1     OUTP   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1PP  RTP    P1B    OUTP   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1NN  RTN    P1     OUTN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG

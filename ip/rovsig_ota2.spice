@@ -53,22 +53,25 @@ XBMN   GBN    BDN    VSS    VSS  sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p p
 * Sense capacitors hold OUTP/OUTN - CMC. The refresh capacitors charge to
 * VOCM - VBN in phase 2 and join the sense capacitors in phase 1, while the
 * integrator only holds, so the refresh steps stay out of the settling phase.
+* The NMOS-only switches on CMC and VBN are 0.3 um wide, because the charge
+* that 1 um switches left on CMC each cycle raised the output common mode by
+* 12 to 28 mV.
 XCSP   OUTP   CMC    cap_cmim w=7u l=7u  $ half a unit, beside the 1.2 pF Ci2
 XCSN   OUTN   CMC    cap_cmim w=7u l=7u  $ half a unit, beside the 1.2 pF Ci2
-XCRP   RTP    RBP    cap_cmim w=5u  l=5u  $ half the sense cap, as in ota1
-XCRN   RTN    RBN    cap_cmim w=5u  l=5u  $ half the sense cap, as in ota1
+XCRP   RTP    RBP    cap_cmim w=7u l=7u  $ equal to the sense cap, as in ota1
+XCRN   RTN    RBN    cap_cmim w=7u l=7u  $ equal to the sense cap, as in ota1
 XS1PN  RTP    P1     OUTP   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1PP  RTP    P1B    OUTP   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1NN  RTN    P1     OUTN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
 XS1NP  RTN    P1B    OUTN   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small charge, mid-rail TG
-XS2PN  RBP    P1     CMC    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ CMC near 0.3 V
-XS2NN  RBN    P1     CMC    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ CMC near 0.3 V
+XS2PN  RBP    P1     CMC    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ CMC near 0.3 V, narrow for little channel charge
+XS2NN  RBN    P1     CMC    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ CMC near 0.3 V, narrow for little channel charge
 XS3PN  RTP    P2     VOCM   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mid-rail TG
 XS3PP  RTP    P2B    VOCM   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mid-rail TG
 XS3NN  RTN    P2     VOCM   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mid-rail TG
 XS3NP  RTN    P2B    VOCM   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mid-rail TG
-XS4PN  RBP    P2     VBN    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VBN near 0.3 V
-XS4NN  RBN    P2     VBN    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VBN near 0.3 V
+XS4PN  RBP    P2     VBN    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ VBN near 0.3 V, narrow for little channel charge
+XS4NN  RBN    P2     VBN    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ VBN near 0.3 V, narrow for little channel charge
 
 * ----------------------------------------------------------------------------
 * Wire loads
