@@ -91,10 +91,12 @@ VRES   res_s  0      pwl(
 + {8.25*tper+1.4n} {state==0 ? 0.7*vdd : 0}  {8.25*tper+1.6n} {state==0 ? 0.8*vdd : 0}  {8.25*tper+1.8n} {state==0 ? 0.9*vdd : 0}  {8.25*tper+2.0n} {state==0 ? 1.0*vdd : 0})
 RRES   res_s  RESET_N 50
 
-* The clock block drives the lines in the clocked transient, through links
-* of 1 mohm that open in the held phases. A held phase needs no clock block,
-* because nothing switches and every gate sits at a rail, which the bench
-* levels hold through 50 ohm as the block's output inverters would.
+* The clock block drives the lines in the clocked transient through links of
+* 1 mohm. A held phase needs no clock block, because nothing switches and
+* every gate sits at a rail, which the bench levels hold through 50 ohm as
+* the block's output inverters would. The block is left out there, since
+* with it the trim deck's held-phase operating point failed on three of
+* twenty mismatch samples.
 VP1    p1_s   0      {state==1 ? vdd : 0}
 VP1B   p1b_s  0      {state==1 ? 0 : vdd}
 VP2    p2_s   0      {state==2 ? vdd : 0}
@@ -104,6 +106,7 @@ VSPB   selpb_s 0     {state==2 ? 0 : vdd}
 VOFF   off_s  0      0
 VON    on_s   0      {vdd}
 
+.if (state == 0)
 XCLK   VDD VSS CLK RESET_N D p1_c p1b_c p1d_c p1db_c p2_c p2b_c p2d_c p2db_c
 +      selp_c selpb_c seln_c selnb_c strb_c rst_c rstb_c rovsig_clocks
 
@@ -122,6 +125,7 @@ RKSNB  selnb_c SELNB  {rlink}  noisy=0
 RKSTRB strb_c  STRB   {rlink}  noisy=0
 RKRST  rst_c   RST    {rlink}  noisy=0
 RKRSTB rstb_c  RSTB   {rlink}  noisy=0
+.endif
 
 RLP1   p1_s    P1     {rlevel}
 RLP1B  p1b_s   P1B    {rlevel}
@@ -177,6 +181,12 @@ XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
 * the operating point a bistable latch to resolve.
 XQ     VDD VSS V2P V2N STRB RST D BS rovsig_quantizer
 CBS    BS     VSS    100f
+
+* Its SR latch holds in the held phases, and the nodeset puts it at D = 0,
+* the state that reset leaves, so that the point has one solution to find.
+.if (state != 0)
+.nodeset v(xq.q)=0 v(xq.qb)={vdd}
+.endif
 
 * ----------------------------------------------------------------------------
 * Wire loads between blocks, as in the top level

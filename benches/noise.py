@@ -46,6 +46,7 @@ GROUPS = {
 NOT_SAMPLED = ("switches", "capacitors", "bench")
 
 FIXTURE    = ROOT / "benches" / "integ1_fixture.inc"
+HOLD_CM    = ROOT / "benches" / "hold_cm.ngs"
 DECK       = "noise.sp"
 LOG        = "noise.log"
 INBAND     = "noise_inband.wrdata"
@@ -127,6 +128,8 @@ let x = 3*v(cmc2)[last] - v(v2p)[last] - v(v2n)[last]
 set gc2 = "$&x"
 let x = (v(v1p)[last] + v(v1n)[last])/2
 set tcm1 = "$&x"
+let x = (v(v2p)[last] + v(v2n)[last])/2
+set tcm2 = "$&x"
 let x = v(v1p)[last] - v(v1n)[last]
 set tv1 = "$&x"
 alterparam hold1p = $g1p
@@ -140,6 +143,7 @@ alterparam holdc2 = $gc2
 alterparam state = 2
 reset
 op
+source {hold_cm}
 let op_v1_mv = 1000*abs(v(v1p) - v(v1n) - $tv1)
 let op_cm_shift_mv = 1000*abs((v(v1p) + v(v1n))/2 - $tcm1)
 let cs1_f = v(cs1_v)*1e-12
@@ -163,7 +167,7 @@ def deck_text(setup):
         "VFCLK  fclk_v 0      {fclk*1e-6}",
         "",
         ".control",
-        HOLDS.format(printed=" ".join(PRINTED)),
+        HOLDS.format(printed=" ".join(PRINTED), hold_cm=HOLD_CM),
         "* The loop holds the summing nodes at minus the OTA's input noise, so the",
         "* noise across them is the OTA's (with the trim and bias currents at the",
         "* folding nodes) referred to its input. The REFP source is only the",
@@ -193,6 +197,8 @@ log_errors = spice_log.log_errors
 def simulate(setup):
     if not FIXTURE.is_file():
         raise NoiseBenchError(f"the fixture {FIXTURE} does not exist")
+    if not HOLD_CM.is_file():
+        raise NoiseBenchError(f"the hold correction {HOLD_CM} does not exist")
     setup.folder.mkdir(parents=True, exist_ok=True)
     (setup.folder / DECK).write_text(deck_text(setup))
     for name in (INBAND, WIDE):

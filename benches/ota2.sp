@@ -46,6 +46,8 @@ let x = 3*v(cmc2)[last] - v(v2p)[last] - v(v2n)[last]
 set gc2 = "$&x"
 let x = (v(v2p)[last] + v(v2n)[last])/2
 set tcm2 = "$&x"
+let x = (v(v1p)[last] + v(v1n)[last])/2
+set tcm1 = "$&x"
 let x = v(v2p)[last] - v(v2n)[last]
 set tv2 = "$&x"
 alterparam hold1p = $g1p
@@ -59,6 +61,7 @@ alterparam holdc2 = $gc2
 alterparam state = 2
 reset
 op
+source benches/hold_cm.ngs
 let x = v(ci2_v)*1e-12
 set ci = "$&x"
 let x = v(csns1_v)*1e-12

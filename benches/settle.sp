@@ -113,6 +113,10 @@ RLEAK2 CMC2   VBN    1G
 .option noopiter
 
 .control
+* At ss_cold the gmin and source stepping fail on the quantizer's load, and
+* the transient operating point with ngspice's default 100 ns steps stops
+* with "timestep too small". Steps of 10 ns over at most 50 us find it.
+optran 0 1 1 10n 50u 0
 tran 0.2n 3.25u
 let half = v(vdd)[0]/2
 let period = v(tper_v)[0]

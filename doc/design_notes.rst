@@ -387,3 +387,248 @@ width deciding it, so the receivers stay at 4u/8u with a comment. A second
 receiver for the selects and wider pre-drivers each cut gap21 at ff_hot
 and were dropped. The loop at tt and 0.07 FS gave 0.0564 % FS and
 0.3537 mW after the change.
+
+1.20 Start-up bench and the common-mode loops at power-up
+---------------------------------------------------------
+
+The first start-up deck compared each node with its own final value in the
+same run, so a reference that never started was flat from the second cycle
+and read as settled, and a common mode still creeping at the end read as
+settled too. The deck now holds each node, sampled 20 ns before every
+rising CLK edge, to the operating point of a second rovsig_bias in the same
+deck, powered from the start and solved apart from the macro. The windows
+are given in the deck. A node must stay inside its window for 1.5 us, and a
+node that stays flat outside its window ends the run as a failed start-up.
+The planted fault ``dead_startup`` moves the drain of the kick device XS3
+off VBP. With it the bench printed 1000 us, the figure for a start-up that
+never settles, for the fast ramp at tt and for both ramps at ss_cold, while
+ff_hot still started in 4.45 us without the kick (the fault's part of a run
+of ``signoff run --only faults`` on the netlists of note 1.22, stopped
+before its ss_hot run ended).
+
+On the old criterion the redesigned core settled in 10.7 us at ss_cold and
+9.1 us at tt after the 1 us ramp (``signoff sim`` of startup). The output
+common modes were the last to settle, for four reasons found in scratch
+runs of the deck:
+
+- The rhigh string at 4 uA let the charge that the integrators' summing
+  nodes take at power-up pull VCMI and VOCM for several microseconds. It
+  now runs at 16 uA.
+- ota1's local bias diodes ran at 4 uA, so the sinks' 24 pF of gate lagged
+  VBP by microseconds, the tail pulled both folding nodes to VDD and the
+  boosters held the NMOS cascodes off until the sinks caught up. Both
+  diodes now run at 16 uA.
+- The refresh capacitors of both switched-capacitor CMFB loops were half
+  the sense capacitors, which needs about eight cycles for a common-mode
+  error. They now equal the sense capacitors, so the error halves each
+  cycle.
+- ota2's 1 um NMOS-only switches on CMC and VBN left enough charge each
+  cycle to raise its output common mode by 12 to 28 mV. They are now
+  0.3 um wide.
+
+The two changes of bias current add 36 uA, 0.043 mW at 1.2 V, and the
+loop's power at tt rose from 0.354 mW (note 1.19) to 0.404 mW (``signoff
+sim`` of loop at tt on the netlists of commit fe9b5b1). With
+them the macro settled in 3.28 us after the fast ramp and 1.15 us after the
+slow ramp at tt, 4.84 and 1.15 us at ss_cold, 5.23 and 1.54 us at ss_hot
+and 3.28 and 1.15 us at ff_hot (``signoff sim`` of startup on the
+netlists of commit fe9b5b1). The figures are sampled once a clock cycle,
+which explains the repeated values. Note 1.25 brings ss_cold and ss_hot to
+3.28 and 4.06 us.
+
+1.21 Bench stand-ins
+--------------------
+
+The ota1, ota2, noise, trim and trim_drift decks drove the switch phases
+from bench pulse sources and loaded integ2 with 20 fF in place of the
+quantizer. Their fixture now drives the clocked transient from
+rovsig_clocks, with CLK and RESET_N cut into 0.2 ns segments as in the loop
+bench, and loads integ2 with rovsig_quantizer in every deck, settle
+included. In the held phases the clock block is left out (note 1.24), the
+lines are held at the rails through 50 ohm, as the block's output
+inverters would hold them, and the StrongARM stays in reset. The
+clocked transient starts at x = -0.5 FS, where in the loop equations every
+decision of its eight integrations is taken on at least 38 mV of v2, and
+the deck fails if v1 ends more than 40 mV from zero, since a wrong decision
+leaves v1 a multiple of 75 mV away.
+
+The trim deck stepped the code with ``alterparam`` and solved an
+operating point for each code. It now sweeps
+one DC source across the codes, with each trim bit ramped over 0.8 of a
+code between codes, and reads the 64 codes from the one sweep. Its
+clocked transient runs at a reltol of 1e-3, because the held values that
+it provides move the figures by under a microvolt for a millivolt of hold.
+At tt the old and new decks gave an offset of -0.34514 and -0.34473 mV and
+a range of 23.614 and 23.588 mV (``signoff sim`` of trim at tt, on commit
+e680115 and on the netlists of commit fe9b5b1).
+
+The trim_drift deck changed in the same way. At tt it gave a drift of
+0.39349 mV on commit e680115 and 0.39327 mV on the netlists of commit
+fe9b5b1 (``signoff sim`` of trim_drift at tt without mismatch). Both old
+decks named code 31 as the best, with the residual that the new decks
+measure at code 32. The sweep now checks that each point it reads carries
+the code it is read as.
+
+1.22 First-integrator reset at 1.08 V
+-------------------------------------
+
+After the changes of note 1.20 the ota1, ota2, noise and trim decks failed
+at ss_cold, because their clocked transient ended with v1 at 249 mV against
+the 40 mV that the deck allows. With the netlists of commit e680115 the
+ota1 deck still passed there. A scratch copy of the ota1 deck at ss_cold
+showed v1 rising to 65 mV while the integrators were in reset, so the
+first decisions after reset differed from the loop equations. The reset
+gate that shorts ota1's outputs was 2u/4u, and at mid-rail with 1.08 V at
+ss_cold both of its devices sit near threshold, which gave 48 kohm
+(scratch DC run). Against it the OTA's gain held its own offset at the
+outputs. The gate is now 16u/32u, with 2.3 kohm there and 43 pA of leakage
+at ff_hot with 0.6 V across it, and its channel charge at release is common
+mode. The same scratch deck then ended reset with v1 at 6.6 mV and the
+clocked transient at 3.4 mV, and the ss_cold decks met every row
+(``signoff sim`` at ss_cold with the wider gate): ota1 gain 80.7 dB and
+79.1 dB at 0.21 V a side, noise 9.69 uVrms, trim range 19.0 mV.
+
+1.23 Operating point of the settling deck at ss_cold
+----------------------------------------------------
+
+With the real quantizer as the load of integ2 (note 1.21) the settling
+deck failed its operating point at ss_cold. Gmin stepping, source stepping
+and the transient operating point with ngspice's default 100 ns steps all
+failed. A nodeset of 0.40 V on VBN found the point and one of 0.36 V did
+not (the solution is 0.363 V), so nodesets were judged too fragile for the
+corners and the mismatch samples. With ``optran 0 1 1 10n 50u 0`` the
+transient operating point takes 10 ns steps, and it found the point at the
+four corners (scratch runs of the operating point of the signoff deck).
+The option acts only where the earlier methods fail.
+
+1.24 Held-phase operating points of the trim decks
+--------------------------------------------------
+
+With the clock block and the quantizer in the fixture, the trim deck's DC
+sweep failed its first point on three of the twenty mismatch samples at tt
+(samples 4, 11 and 18) and at ss_cold with bcs passives, after gmin
+stepping, source stepping and the transient operating point had all
+failed. A plain Newton pass first, a nodeset on the quantizer's latch
+alone, the transient operating point in 10 ns steps and nodesets on 29
+nodes from the clocked transient's last point each left a sample failing
+(scratch copies of the signoff decks, and one mismatch run of the deck
+with the 29 nodesets, where sample 5 failed). The fixture now leaves the
+clock block out of the held phases, where the bench levels hold every
+line, and sets a nodeset on the latch there, which holds through the held
+phases and has two solutions. The mismatch runs of trim and trim_drift at
+tt (``signoff sim``, 20 samples each, on the netlists of note 1.25) then
+found every point: the trimmed offset is at most 0.306 mV and the drift at
+most 0.357 mV, both on sample 12. The nodeset guides only the first
+iterations, so the figures are those of the operating point itself.
+
+1.25 Output common-mode error of the CMFB loops
+-----------------------------------------------
+
+Each switched-capacitor CMFB loop holds OUT - CMC at VOCM less its bias
+(VBP in ota1, VBN in ota2), so the output common mode sits off VOCM by
+exactly the shift of CMC that the mismatch of sinks and sources needs. At
+the end of the start-up runs the first integrator's common mode was
+18.6 mV below VOCM at ss_hot and ota2's 19.2 mV above it at ss_cold,
+against the start-up bench's 20 mV window (the ``signoff sim`` runs of note
+1.20). The shift falls as the share of the current that CMC steers rises.
+ota1's tail is now 40 uA fixed and 40 uA on CMC (from 56 and 24 uA), and
+three fifths of ota2's sinks are on CMC (from two fifths). The worst errors
+are now 11.9 mV in ota1 at ss_hot and 15.8 mV in ota2 at ss_cold, the
+start-up times 3.28 us at tt, ss_cold and ff_hot and 4.06 us at ss_hot,
+and the common-mode margins at least 86.0 deg in ota1 and 69.7 deg in ota2
+(``signoff sim`` of startup, ota1 and ota2 at the four corners, with the
+reset gate of note 1.22). The larger share in ota1's tail costs settling:
+at ss_cold the settling error rose from 0.063 to 0.096 % against the
+0.1 % limit (``signoff sim`` of settle before and after). The path was
+not traced. The likely one is a step at the outputs that reaches CMC
+through the sense capacitors and moves the tail, and with it the input
+pair's gm, while v1 settles. The margin is thin for the drawn core and is
+left to be won back there.
+
+1.26 Common-mode holds and the tail's gate current
+--------------------------------------------------
+
+With the tail split of note 1.25, the ota1 and noise decks stopped at
+ff_hot on their guard: the held-phase operating point put the first
+integrator's output common mode 10.56 mV from the clocked transient's
+last value (limit 10 mV), and 12.73 mV at ff with 1.08 V and 85 C
+(``signoff sim`` of ota1 and noise). With the tail of commit fe9b5b1 the
+same deck gave 6.52 mV, and with the earlier 2u/4u reset gate 10.56 mV
+again, so the shift follows the gate area on CMC (60 to 100 um2), not the
+reset gate. The CMC node is held through 100 Mohm to its hold and to each
+output, and the CMFB loop keeps CMC where the tail needs it, so a current
+into CMC moves the outputs by half of 100 Mohm times that current: about
+0.2 nA of gate current at ff_hot. In the clocked circuit the refresh
+capacitors restore CMC's charge every cycle, and 0.2 nA over one period
+moves it by well under a millivolt.
+The decks now source ``benches/hold_cm.ngs`` after the first held-phase
+point: it moves each CMC hold by twice the common-mode error and solves
+the point again, and the 10 mV guard then judges the corrected point. At
+ff_hot the first integrator's error went from -10.56 to 0.11 mV; gain
+78.85 dB, swing gain 77.05 dB, noise 12.86 uVrms there (``signoff sim`` of
+ota1 and noise). ``tests/test_hold_cm.py`` runs the script on a linear
+case with a known leak into each CMC node, in both orders of unequal
+leaks, and a case that lacks a transient value must fail. The trim and
+trim_drift decks keep their holds without the correction and have no
+common-mode guard; their figures are input-referred offsets, which were
+not rerun with it.
+
+1.27 Crossings of supply, temperature and passives
+--------------------------------------------------
+
+Each block's shortest bench ran once outside CI at four crossings, with
+``signoff sim`` on a scratch copy of the project whose limits file had
+four corners added (the locked file is not changed): ss at 1.32 V and
+-40 C with wcs passives, ff at 1.08 V and 85 C with bcs passives, ss at
+1.08 V and -40 C with bcs passives, and ff at 1.32 V and 85 C with wcs
+passives. The netlists are those of notes 1.22 and 1.25. Every row was
+met:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 20
+
+   * - Bench (worst figure)
+     - ss, 1.32 V, -40 C, wcs
+     - ff, 1.08 V, 85 C, bcs
+     - ss, 1.08 V, -40 C, bcs
+     - ff, 1.32 V, 85 C, wcs
+   * - quantizer, top-plate lead
+     - 2.07 ns
+     - 1.54 ns
+     - 1.89 ns
+     - 1.97 ns
+   * - ota1, gain at 0.21 V
+     - 80.9 dB
+     - 69.4 dB
+     - 78.7 dB
+     - 77.7 dB
+   * - ota2, phase margin
+     - 85.3 deg
+     - 80.4 deg
+     - 72.2 deg
+     - 81.2 deg
+   * - settle, error
+     - 0.0157 %
+     - 0.00013 %
+     - 0.0093 %
+     - 0.0016 %
+   * - trim, range
+     - 19.8 mV
+     - 27.1 mV
+     - 19.1 mV
+     - 27.2 mV
+   * - startup, slower ramp
+     - 2.50 us
+     - 4.06 us
+     - 3.28 us
+     - 2.89 us
+
+The ota1 deck at ff, 1.08 V and 85 C first stopped on the guard of note
+1.26 and gave the figure above with the correction; the other ota1 and
+ota2 crossings ran before the correction and passed the guard. The settle
+deck's operating point at ss with 1.32 V, which the first cut lost, is
+found with the transient operating point of note 1.23. On the netlists of
+commit fe9b5b1 the start-up run at ss, 1.08 V, -40 C with bcs passives
+failed: ota2's output common mode ended 20.5 mV above VOCM, outside its
+20 mV window, which the common-mode loops of note 1.25 mended.

@@ -8,9 +8,8 @@ Rovsig Design Review Record
 The plan was reviewed before design work by reviewers who worked concrete
 cases through it. The table below keeps each finding, the fix carried into
 the design and the test or run that covers it. Findings R1 to R9 come from
-the first review, S1 from a second reading of the plan and F1 to F3 and F5
-from the review of the first cut. F4, on the start-up bench, is still
-open.
+the first review, S1 from a second reading of the plan, F1 to F8 from the
+review of the first cut and F9 from the runs that closed the corners.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +137,17 @@ open.
        local gate bias, wide long sources (note 1.15).
      - The project's own row ``ota1_gain_swing`` (60 dB at 0.21 V a side)
        at every corner; the ota1 bench also prints the gain at 0.25 V.
+   * - F4
+     - The start-up deck compares each node with its own final value in
+       the same run, so a reference that never starts reads as settled in
+       about 0.2 us, and a creeping common mode reads as settled too.
+     - serious
+     - Absolute windows against a separately solved reference bias in the
+       same deck, and a node flat outside its window fails the run. The
+       VOCM string and ota1's local diodes run at 16 uA and the CMFB
+       refresh capacitors equal the sense capacitors (note 1.20).
+     - The ``startup`` row at every corner from both ramps, and the
+       planted fault ``dead_startup``, which must fail that row.
    * - F5
      - Whole-loop runs stop with "timestep too small" at node vdd (the tt
        run at -0.43 FS at 87.3 us), and the ss_cold run at -0.43 FS fails
@@ -153,6 +163,47 @@ open.
      - The 12 loop runs of the sign-off (``loop_typical``, ``loop``,
        ``power``) and scratch runs of the loop deck at five more inputs
        and corners, named in note 1.10.
+   * - F6
+     - CI takes 82 minutes and about 484 CPU-minutes on 8 cores against 30
+       minutes and 180 CPU-minutes, the 12 loop runs most of it.
+     - serious
+     - The loop bench runs at a reltol of 3e-4, the one setting that kept
+       the decoded result within 0.02 % FS (note 1.18). The trim decks
+       sweep the code in one DC sweep (note 1.21). The aim is not met.
+     - The CI time table of section 2, and the ``ci_time`` row of
+       ``signoff/pending``.
+   * - F7
+     - Five decks load integ2 with 20 fF and drive the switch phases from
+       bench sources, and the two-injection loop-gain formulas have no
+       known-answer test.
+     - moderate
+     - The fixture drives its clocked transient from rovsig_clocks and
+       loads integ2 with rovsig_quantizer in every deck (note 1.21). The
+       formulas sit in ``benches/loop_gain.ngs`` and
+       ``benches/loop_margins.ngs``, shared by both OTA decks.
+     - The ota1, ota2, noise, trim, trim_drift and settle decks, and
+       ``tests/test_loop_gain.py`` (a two-pole circuit whose loop gain and
+       margin are known in closed form).
+   * - F8
+     - ota1's gain was 1.0 dB over its limit at ss_hot, the trim range
+       0.2 mV over at ss_cold and the top-plate lead 0.21 ns over its
+       minimum at ff_hot.
+     - moderate
+     - The redesigned ota1 (notes 1.12 to 1.15), 5.5u/6.5u trim units
+       (note 1.17) and a longer lead (note 1.19).
+     - The same rows at every corner, with their worst figures in the
+       README's results.
+   * - F9
+     - At ff_hot the held-phase operating point of the ota1 and noise
+       decks put v1's common mode 10.56 mV from its clocked value, over
+       the decks' 10 mV guard: 0.2 nA of gate current into CMC through the
+       100 Mohm holds.
+     - moderate
+     - Each deck corrects its common-mode holds once and solves the point
+       again (``benches/hold_cm.ngs``, note 1.26).
+     - ``tests/test_hold_cm.py`` (known leaks in both orders, a missing
+       value fails) and the guard of the ota1, ota2 and noise decks at
+       every corner.
 
 2. CI time
 ==========

@@ -57,8 +57,12 @@ XRGNP  VGP    RSTB   VCMI   VDD  sg13_lv_pmos w=1u  l=0.13u as=0.34p ad=0.34p ps
 * The outputs are shorted, not tied to VOCM, because the weak VOCM divider
 * cannot sink the OTA's common-mode current. The common-mode feedback keeps
 * running through reset.
-XROUN  OUTP   RST    OUTN   VSS  sg13_lv_nmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ clears 6 pF in a few cycles
-XROUP  OUTP   RSTB   OUTN   VDD  sg13_lv_pmos w=4u  l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mid-rail, with NMOS
+* At mid-rail with 1.08 V both devices sit near threshold: a 2u/4u gate had
+* 48 kohm at ss_cold, and the OTA's gain on its own offset held v1 at 65 mV
+* through reset. 16u/32u has 2.3 kohm there and leaks 43 pA at ff_hot with
+* 0.6 V across it; its channel charge at release is common mode.
+XROUN  OUTP   RST    OUTN   VSS  sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ 2.3 kohm with the PMOS at ss_cold mid-rail
+XROUP  OUTP   RSTB   OUTN   VDD  sg13_lv_pmos w=32u l=0.13u ng=8 as=6.8p  ad=5.44p ps=43.4u  pd=34.72u $ twice the NMOS width for the holes' mobility
 
 * ----------------------------------------------------------------------------
 * Sampling capacitors Cs1, 10 units a side

@@ -25,9 +25,12 @@ XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=2u   l=0.5u ng=1  as=0.68p ad=0.
 * Input pair
 * ----------------------------------------------------------------------------
 * INP drains into FOLDN, so a positive input lowers OUTN and
-* OUTP - OUTN = +A (INP - INN). The common-mode feedback trims the tail.
-XMT    TAIL   VBP    VDD    VDD  sg13_lv_pmos w=140u l=1u   ng=14 as=27.2p  ad=23.8p  ps=165.4u pd=144.8u $ 56 uA fixed
-XMTC   TAIL   CMC    VDD    VDD  sg13_lv_pmos w=60u  l=1u   ng=6  as=13.6p  ad=10.2p  ps=82.72u pd=62.04u $ 24 uA with CMC at VBP
+* OUTP - OUTN = +A (INP - INN). The common-mode feedback steers half the
+* tail. Its capacitors hold OUT - CMC at VOCM - VBP, so the output common
+* mode moves by the shift of CMC that the sinks' mismatch to the sources
+* needs. With 24 uA on CMC that shift reached 19 mV at the hot corners.
+XMT    TAIL   VBP    VDD    VDD  sg13_lv_pmos w=100u l=1u   ng=10 as=20.4p  ad=17p    ps=124.1u pd=103.4u $ 40 uA fixed
+XMTC   TAIL   CMC    VDD    VDD  sg13_lv_pmos w=100u l=1u   ng=10 as=20.4p  ad=17p    ps=124.1u pd=103.4u $ 40 uA with CMC at VBP
 XM1    FOLDN  INP    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163.2p ps=1017u pd=976.3u $ 1150 um2 for flicker, weak inversion
 XM2    FOLDP  INN    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163.2p ps=1017u pd=976.3u $ 1150 um2 for flicker, weak inversion
 

@@ -16,12 +16,14 @@ XM2    FOLDP  INN    TAIL   VDD  sg13_lv_pmos w=28u l=0.5u ng=4 as=7.14p ad=4.76
 * ----------------------------------------------------------------------------
 * Folding sinks
 * ----------------------------------------------------------------------------
-* Three fifths of each sink is fixed by VBN, the rest is steered by the
-* common-mode feedback.
-XMSP   FOLDP  VBN    VSS    VSS  sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ 12 uA at VBN, 4u fingers as the bias diode
-XMSN   FOLDN  VBN    VSS    VSS  sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ 12 uA at VBN, 4u fingers as the bias diode
-XMCP   FOLDP  CMC    VSS    VSS  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u $ 8 uA with CMC at VBN
-XMCN   FOLDN  CMC    VSS    VSS  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u $ 8 uA with CMC at VBN
+* Two fifths of each sink is fixed by VBN, the rest is steered by the
+* common-mode feedback. The output common mode moves by the shift of CMC
+* that the sinks' mismatch to the sources needs, and with 8 uA on CMC that
+* shift reached 19 mV at ss_cold.
+XMSP   FOLDP  VBN    VSS    VSS  sg13_lv_nmos w=8u  l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u $ 8 uA at VBN, 4u fingers as the bias diode
+XMSN   FOLDN  VBN    VSS    VSS  sg13_lv_nmos w=8u  l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u $ 8 uA at VBN, 4u fingers as the bias diode
+XMCP   FOLDP  CMC    VSS    VSS  sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ 12 uA with CMC at VBN
+XMCN   FOLDN  CMC    VSS    VSS  sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ 12 uA with CMC at VBN
 
 * ----------------------------------------------------------------------------
 * Cascodes

@@ -1,7 +1,9 @@
 # ==============================================================================
-# conftest.py                          Shared paths and synthetic waveforms
+# conftest.py              Shared paths, synthetic waveforms and the deck runner
 # ==============================================================================
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,10 +13,30 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from scripts import spice_log  # noqa: E402
+
 CASES    = ROOT / "tests" / "cases"
 PERIOD_S = 1 / 2.56e6
 EDGE_S   = 2e-9
 HEADER   = "time v(clk) v(reset_n) v(bs) v(vdd) i(vsupply)"
+
+
+class CaseError(Exception):
+    pass
+
+
+def run_case(folder, name, deck, root=ROOT, timeout=120):
+    """Runs a deck as signoff runs one, with the project root on ngspice's sourcepath."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+    (folder / name).write_text(deck)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    errors = spice_log.log_errors(log)
+    if done.returncode or errors:
+        raise CaseError(f"ngspice exit {done.returncode}: {'; '.join(errors[:4])}")
+    return log
 
 
 def _ramp_up(at, vdd):

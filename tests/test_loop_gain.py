@@ -10,8 +10,8 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
-from scripts import spice_log
+from conftest import CASES, ROOT, CaseError
+from conftest import run_case as run_spice_case
 
 CASE    = CASES / "loop_gain_two_pole.sp"
 SCRIPTS = ["benches/loop_gain.ngs", "benches/loop_margins.ngs"]
@@ -27,10 +27,6 @@ GAIN_DB  = 0.01
 FIRST_HZ = 10
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
-class CaseError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -57,17 +53,7 @@ def with_param(deck, name, value):
 
 
 def run_case(folder, deck, root=ROOT):
-    """Runs the case as signoff runs a deck, with the project root on ngspice's sourcepath."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
-    (folder / CASE.name).write_text(deck)
-    done = subprocess.run(["ngspice", "-b", CASE.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    log = done.stdout + done.stderr
-    errors = spice_log.log_errors(log)
-    if done.returncode or errors:
-        raise CaseError(f"ngspice exit {done.returncode}: {'; '.join(errors[:4])}")
-    return log
+    return run_spice_case(folder, CASE.name, deck, root=root)
 
 
 def figures(log):
