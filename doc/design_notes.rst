@@ -401,10 +401,10 @@ are given in the deck. A node must stay inside its window for 1.5 us, and a
 node that stays flat outside its window ends the run as a failed start-up.
 The planted fault ``dead_startup`` moves the drain of the kick device XS3
 off VBP. With it the bench printed 1000 us, the figure for a start-up that
-never settles, for the fast ramp at tt and for both ramps at ss_cold, while
-ff_hot still started in 4.45 us without the kick (the fault's part of a run
-of ``signoff run --only faults`` on the netlists of note 1.22, stopped
-before its ss_hot run ended).
+never settles, for the fast ramp at tt and ss_hot and for both ramps at
+ss_cold, while ff_hot still started without the kick, in 4.45 and 1.54 us,
+and the slow ramps at tt and ss_hot in 6.62 and 1.54 us (the fault's runs
+in the CI run of commit dee8940, which caught it on the startup row).
 
 On the old criterion the redesigned core settled in 10.7 us at ss_cold and
 9.1 us at tt after the 1 us ramp (``signoff sim`` of startup). The output

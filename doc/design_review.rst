@@ -169,7 +169,8 @@ review of the first cut and F9 from the runs that closed the corners.
      - serious
      - The loop bench runs at a reltol of 3e-4, the one setting that kept
        the decoded result within 0.02 % FS (note 1.18). The trim decks
-       sweep the code in one DC sweep (note 1.21). The aim is not met.
+       sweep the code in one DC sweep (note 1.21). The aim is not met:
+       the CI run of commit dee8940 took 58 minutes and 371 CPU-minutes.
      - The CI time table of section 2, and the ``ci_time`` row of
        ``signoff/pending``.
    * - F7
@@ -208,25 +209,27 @@ review of the first cut and F9 from the runs that closed the corners.
 2. CI time
 ==========
 
-The table below gives the CPU time of one run of each bench at tt and the
-runs that one sign-off makes. The mismatch rows run their 20 samples at tt
-only. The deck benches were timed as the user time of ``signoff sim
-signoff/rovsig.toml BENCH --corner tt`` (trim with ``--samples 0``), and
-the start-up time is the CPU time that ``ps`` showed for its ngspice
-processes in the CI run of commit 8ffcea5. The trim_drift figure is half
-the user time of ``signoff sim ... trim_drift --corner tt --samples 2``.
-The loop figure is the CPU time that ``ps`` showed for the tt loop runs of
-the CI run of commit 004980e, shortly before they ended. That run
-(``bash .ci/run`` in a fresh clone) took 73 minutes (4399 s) and 514
-CPU-minutes on 8 cores. The CI run of commit 1b9151e, with the redesigned
-ota1, took 71 minutes (4285 s) and 477 CPU-minutes; its benches were not
-timed one by one, so the table keeps the earlier figures. CI aims at 30
-minutes and 180 CPU-minutes, which both runs miss, and on 2 cores the same
-run would exceed CI's 120-minute limit.
+The table below gives the CPU time of the runs that one sign-off makes,
+from the CI run of commit dee8940 (``bash .ci/run`` in a fresh clone with
+an empty HOME and 8 cores). That run took 58 minutes (3498 s) and 371
+CPU-minutes, the user and system time that ``/usr/bin/time`` gave for the
+whole of ``.ci/run``. The figure of each bench adds the CPU time that
+``ps`` showed for each of its ngspice processes, sampled every 20 s, so
+each run is read up to 20 s short and the table sums to 355 CPU-minutes;
+the rest is the Python tests, the benches' own scripts and the runs that
+ended between samples. The mismatch rows run their 20 samples at tt only,
+and the planted fault reruns the start-up bench at the four corners. CI
+aims at 30 minutes and 180 CPU-minutes, which this run misses: the twelve
+loop runs alone take 258 CPU-minutes, and on 2 cores the run would take
+about three hours, over CI's 120-minute limit. The attempts to shorten the
+loop runs are in design notes 1.10 and 1.18, and the trim decks' single
+DC sweep in note 1.21. Earlier CI runs took 73 minutes and 514
+CPU-minutes (commit 004980e) and 71 minutes and 477 CPU-minutes (commit
+1b9151e).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 15 20 20
+   :widths: 20 20 20 20
 
    * - Bench
      - Runs
@@ -234,42 +237,45 @@ run would exceed CI's 120-minute limit.
      - CPU-min
    * - loop
      - 12
-     - 26
-     - 312
+     - 21.5
+     - 258.4
    * - trim
      - 4 + 20 samples
-     - 1.35
-     - 32
+     - 0.98
+     - 23.5
    * - trim_drift
      - 20 samples
-     - 2.3
-     - 47
+     - 1.05
+     - 21.0
    * - startup
      - 4
-     - 8.0
-     - 32
+     - 2.91
+     - 11.6
+   * - startup, fault dead_startup
+     - 4
+     - 3.26
+     - 13.1
    * - ota1
      - 4
-     - 0.82
-     - 3.3
+     - 1.88
+     - 7.5
    * - ota2
      - 4
-     - 1.1
-     - 4.4
+     - 1.59
+     - 6.4
    * - noise
      - 4
-     - 0.91
-     - 3.6
+     - 1.55
+     - 6.2
    * - settle
      - 4
-     - 1.36
-     - 5.4
+     - 1.55
+     - 6.2
    * - quantizer
      - 4
-     - 0.64
-     - 2.6
+     - 0.33
+     - 1.3
    * - Total of the benches
-     - 
-     - 
-     - 442
-
+     -
+     -
+     - 355.2
