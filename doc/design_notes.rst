@@ -554,8 +554,9 @@ integrator's output common mode 10.56 mV from the clocked transient's
 last value (limit 10 mV), and 12.73 mV at ff with 1.08 V and 85 C
 (``signoff sim`` of ota1 and noise). With the tail of commit fe9b5b1 the
 same deck gave 6.52 mV, and with the earlier 2u/4u reset gate 10.56 mV
-again, so the shift follows the gate area on CMC (60 to 100 um2), not the
-reset gate. The CMC node is held through 100 Mohm to its hold and to each
+again (``signoff sim`` of ota1 at ff_hot on scratch copies, each with one
+part put back), so the shift follows the gate area on CMC (60 to
+100 um2), not the reset gate. The CMC node is held through 100 Mohm to its hold and to each
 output, and the CMFB loop keeps CMC where the tail needs it, so a current
 into CMC moves the outputs by half of 100 Mohm times that current: about
 0.2 nA of gate current at ff_hot. In the clocked circuit the refresh
