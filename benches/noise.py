@@ -16,31 +16,98 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.dont_write_bytecode = True
 
-from scripts import noise_groups, spice_log  # noqa: E402
+from scripts import netlist_groups, noise_groups, spice_log  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Device groups
 # ------------------------------------------------------------------------------
-# Instance paths of the fixture, one glob a level. A pattern covers every
-# device below it, and every device with noise must fall in exactly one group.
-# The kit's MIM capacitors hold a noisy plate resistor, and bench is the
-# fixture's own source resistors.
-GROUPS = {
-    "input_pair": ["xint1.xota.xm1", "xint1.xota.xm2"],
-    "sinks":      ["xint1.xota.xmsp", "xint1.xota.xmsn"],
-    "sources":    ["xint1.xota.xmpp", "xint1.xota.xmpn", "xint1.xota.xmt"],
-    "cmfb":       ["xint1.xota.xmtc"],
-    "cascodes":   ["xint1.xota.xmnp", "xint1.xota.xmnn", "xint1.xota.xmqp", "xint1.xota.xmqn"],
-    "boosters":   ["xint1.xota.xb*"],
-    "switches":   ["xint1.xs*", "xint1.xr*", "xint1.xota.xs*"],
-    "capacitors": ["xint1.xcs1*", "xint1.xci1*", "xint1.xota.xc*"],
-    "trim":       ["xtrim"],
-    "bias":       ["xbias", "xint1.xota.xl*"],
-    "stage2":     ["xint2"],
-    "quantizer":  ["xq"],
-    "clocks":     ["xclk"],
-    "bench":      ["r*"],
-}
+# A device is placed by the fixture's block that holds it and, in the first
+# integrator, by what it connects to, because an extracted integrator keeps
+# only its port names. Its nets are named as at the fixture's top level, and
+# a quiet gate sits on a rail, a bias line or an internal net. A stage is a
+# set of MOS joined through drain or source on internal nets.
+CLOCKS  = frozenset("p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst rstb".split())
+SUMMING = frozenset({"vg1p", "vg1n"})
+OUTPUTS = frozenset({"v1p", "v1n"})
+FOLDING = frozenset({"foldp", "foldn"})
+CMFB    = frozenset({"cmc1"})
+RAILS   = frozenset({"vdd", "vss"})
+QUIET   = RAILS | frozenset({"vbp", "vbn", "vbnc", "vcmi", "vocm"})
+
+
+def _quiet(net):
+    return net in QUIET or netlist_groups.internal(net)
+
+
+def _pair(device):
+    return device.mos and device.gate in SUMMING
+
+
+def _sink(device):
+    return device.mos and _quiet(device.gate) and "vss" in device.ends and bool(device.ends & FOLDING)
+
+
+def _cascode(device):
+    return device.mos and _quiet(device.gate) and bool(device.ends & OUTPUTS)
+
+
+def _source(device):
+    return (device.kind == "pmos" and _quiet(device.gate) and "vdd" in device.ends
+            and any(_pair(other) or _cascode(other) for other in device.stage))
+
+
+def _cmfb(device):
+    return device.mos and device.gate in CMFB
+
+
+def _booster(device):
+    return device.mos and any(other.gate in FOLDING for other in device.stage)
+
+
+def _switch(device):
+    return device.mos and device.gate in CLOCKS
+
+
+def _capacitor(device):
+    return device.model == "cap_cmim"
+
+
+def _between_rails(device):
+    return _quiet(device.gate) and all(net in RAILS or netlist_groups.internal(net) for net in device.ends)
+
+
+def _local_bias(device):
+    return device.mos and all(_between_rails(other) for other in device.stage)
+
+
+def _resistor(device):
+    return device.kind == "res"
+
+
+def _any(device):
+    return True
+
+
+RULES = (
+    # group         block    devices
+    ("input_pair",  "xint1", _pair),         # gate on a summing node
+    ("sinks",       "xint1", _sink),         # quiet gate, from a folding node to VSS
+    ("sources",     "xint1", _source),       # quiet-gated PMOS from VDD feeding the pair or a cascode
+    ("cmfb",        "xint1", _cmfb),         # gate on CMC1
+    ("cascodes",    "xint1", _cascode),      # quiet gate, drain or source on an output
+    ("boosters",    "xint1", _booster),      # stage that senses a folding node
+    ("switches",    "xint1", _switch),       # gate on a clock or reset line
+    ("capacitors",  "xint1", _capacitor),    # cap_cmim
+    ("trim",        "xtrim", _any),
+    ("bias",        "xbias", _any),
+    ("bias",        "xint1", _local_bias),   # quiet stage between the rails
+    ("stage2",      "xint2", _any),
+    ("quantizer",   "xq",    _any),
+    ("clocks",      "xclk",  _any),
+    ("bench",       "",      _resistor),     # the fixture's source resistors
+)
+GROUPS = tuple(dict.fromkeys(group for group, _, _ in RULES))
+
 # The switches, the capacitor plates and the bench's source resistors sit in
 # series with Cs1 while it samples, so the kT/C term holds their noise.
 NOT_SAMPLED = ("switches", "capacitors", "bench")
@@ -250,8 +317,16 @@ def _check_span(path, low, high):
         raise NoiseBenchError(f"{path.name} runs from {first:g} to {last:g} Hz, not {low:g} to {high:g} Hz")
 
 
-def evaluate(setup, log_text, groups=GROUPS):
+def grouping(setup, rules=RULES):
+    """The device groups of the netlist that the deck simulates."""
+    sources = [(str(path), path.read_text()) for path in (setup.netlist, FIXTURE)]
+    netlist = netlist_groups.parse(sources + [(DECK, deck_text(setup))])
+    return netlist_groups.Grouping(netlist, rules)
+
+
+def evaluate(setup, log_text, groups=None):
     """The figures in print order, in mV and uVrms."""
+    groups = groups or grouping(setup)
     values = printed_values(log_text)
     if values["op_v1_mv"] > OP_V1_MV:
         raise NoiseBenchError(f"the operating point moves v1 by {values['op_v1_mv']:.4g} mV (at most {OP_V1_MV})")
@@ -262,7 +337,7 @@ def evaluate(setup, log_text, groups=GROUPS):
         raise NoiseBenchError(f"the deck ran at fclk {values['fclk_hz']:g} Hz, not SIGNOFF_FCLK {setup.fclk:g} Hz")
     if values["cs1_f"] <= 0 or values["tk_k"] <= 0:
         raise NoiseBenchError(f"the log prints Cs1 {values['cs1_f']:g} F at {values['tk_k']:g} K")
-    if absent := [name for name in NOT_SAMPLED if name not in groups]:
+    if absent := [name for name in NOT_SAMPLED if name not in groups.names]:
         raise NoiseBenchError(f"the group table has no {', '.join(absent)}")
 
     inband_path, wide_path = setup.folder / INBAND, setup.folder / WIDE
@@ -270,6 +345,8 @@ def evaluate(setup, log_text, groups=GROUPS):
     _check_span(wide_path, BAND_HZ, TOP_HZ)
     inband, _ = noise_groups.powers(inband_path, groups)
     wide, _ = noise_groups.powers(wide_path, groups)
+    if empty := [name for name in NOT_SAMPLED if not groups.members[name]]:
+        raise NoiseBenchError(f"no device of the density plot falls in {', '.join(empty)}")
 
     vn_inband = 1e6 * math.sqrt(sum(inband.values()))
     vn_sampled = 1e6 * math.sqrt(sum(power for group, power in wide.items() if group not in NOT_SAMPLED) / setup.osr)
@@ -288,9 +365,10 @@ def evaluate(setup, log_text, groups=GROUPS):
 
 
 def run(setup):
+    groups = grouping(setup)
     log_text = simulate(setup)
     try:
-        return evaluate(setup, log_text)
+        return evaluate(setup, log_text, groups)
     finally:
         for name in (INBAND, WIDE):
             (setup.folder / name).unlink(missing_ok=True)
@@ -300,7 +378,8 @@ def main(environ=None):
     environ = os.environ if environ is None else environ
     try:
         figures = run(settings(environ))
-    except (NoiseBenchError, noise_groups.NoiseError, ValueError, OSError, subprocess.SubprocessError) as error:
+    except (NoiseBenchError, noise_groups.NoiseError, netlist_groups.NetlistError, ValueError, OSError,
+            subprocess.SubprocessError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print("Estimate from .noise plus kT/C; ngspice has no periodic noise analysis.")

@@ -2,14 +2,20 @@
 * ============================================================================
 * settle.sp                          First integrator settling
 * ============================================================================
-* The integrators leave reset at the start of a phase 2 whose CLK low is
-* stretched to 650 ns, so the value 180 ns in can be compared with a settled
-* one. The step is the largest the loop makes: x = 0.5 FS with D = -1, the
-* decision that the quantizer holds from reset until its first strobe.
+* Each case stretches the CLK low of one phase 2 to 1.1 us and compares v1
+* 180 ns in with its value at 600 ns. Both cases leave reset at the same
+* edge. Case 1 stretches the first phase 2, with x = 0.5 FS and the held
+* D = -1, the largest step from zero. Case 2 stretches the third, with
+* x = -0.51 FS, so the decisions -1, +1, +1 end the step at -0.6325 FS, the
+* peak v1 of a -0.43 FS run.
 .param vdd=1.2 vcm=0.6 vref=0.6 fclk=2.56e6
 .param tper = {1/fclk}
-.param xin  = 0.5
+.param case = 1
+.param xedge = -0.51
+.param xin  = {case == 1 ? 0.5 : xedge}
 .param trel = {6.25*tper}
+.param tstretch = {case == 1 ? 6.5*tper : 8.5*tper}
+.csparam v1edge = {(0.75*xedge - 0.25)*vref}
 
 .include ../ip/rovsig_bias.spice
 .include ../ip/rovsig_trim.spice
@@ -41,9 +47,9 @@ RINN   inn_s  INN    100
 * Clock, reset and trim
 * ----------------------------------------------------------------------------
 * CLK starts high, so the operating point has phase 1, and stops low after
-* the falling edge at which reset is released
+* the falling edge that starts the measured phase 2
 VCLKN  clk_n  0      pulse(1 0 {tper/2} 2n 2n {tper/2-2n} {tper})
-BCLK   clk_s  0      v = {vdd}*v(clk_n)*(time < {6.5*tper+10n} ? 1 : 0)
+BCLK   clk_s  0      v = {vdd}*v(clk_n)*(time < {tstretch+10n} ? 1 : 0)
 RCLK   clk_s  CLK    50
 VRES   res_s  0      pwl(0 0 {trel} 0 {trel+2n} {vdd})
 RRES   res_s  RESET_N 50
@@ -117,25 +123,73 @@ RLEAK2 CMC2   VBN    1G
 * the transient operating point with ngspice's default 100 ns steps stops
 * with "timestep too small". Steps of 10 ns over at most 50 us find it.
 optran 0 1 1 10n 50u 0
-tran 0.2n 3.25u
+
+* case 1, step from zero
+tran 0.2n 3.65u
 let half = v(vdd)[0]/2
 let period = v(tper_v)[0]
 let v1 = v(v1p) - v(v1n)
-let t = 6.5*period
-meas tran p2rise when v(p2)=$&half rise=1 from=$&t
 let t = 4.5*period
 meas tran p2norm_r when v(p2)=$&half rise=1 from=$&t
 meas tran p2norm_f when v(p2)=$&half fall=1 from=$&t
 let t = 6.5*period
-meas tran v1start find v1 at=$&t
-let t = p2rise + 180e-9
-meas tran v1at180 find v1 at=$&t
-let t = p2rise + 600e-9
-meas tran v1final find v1 at=$&t
-let error_pct = 100*abs(v1at180 - v1final)/abs(v1final - v1start)
-let step_v = v1final - v1start
-let step_abs_v = abs(step_v)
+meas tran p2rise_zero when v(p2)=$&half rise=1 from=$&t
+meas tran v1start_zero find v1 at=$&t
+let t = p2rise_zero + 180e-9
+meas tran v1at180_zero find v1 at=$&t
+let t = p2rise_zero + 600e-9
+meas tran v1at600_zero find v1 at=$&t
+let t = p2rise_zero + 1e-6
+meas tran v1at1000_zero find v1 at=$&t
+let step_zero_v = v1at600_zero - v1start_zero
+let error_zero_pct = 100*abs(v1at180_zero - v1at600_zero)/abs(step_zero_v)
+let drift_zero_pct = 100*abs(v1at1000_zero - v1at600_zero)/abs(step_zero_v)
 let p2_width_ns = (p2norm_f - p2norm_r)*1e9
-print step_v step_abs_v p2_width_ns error_pct
+print p2_width_ns step_zero_v error_zero_pct drift_zero_pct
+set zero = "$curplot"
+
+* case 2, step to the swing edge
+alterparam case = 2
+reset
+tran 0.2n 4.43u
+let half = v(vdd)[0]/2
+let period = v(tper_v)[0]
+let v1 = v(v1p) - v(v1n)
+let t = 8.5*period
+meas tran p2rise_edge when v(p2)=$&half rise=1 from=$&t
+meas tran v1start_edge find v1 at=$&t
+let t = p2rise_edge + 180e-9
+meas tran v1at180_edge find v1 at=$&t
+let t = p2rise_edge + 600e-9
+meas tran v1at600_edge find v1 at=$&t
+let t = p2rise_edge + 1e-6
+meas tran v1at1000_edge find v1 at=$&t
+let step_edge_v = v1at600_edge - v1start_edge
+let error_edge_pct = 100*abs(v1at180_edge - v1at600_edge)/abs(step_edge_v)
+let drift_edge_pct = 100*abs(v1at1000_edge - v1at600_edge)/abs(step_edge_v)
+print step_edge_v error_edge_pct drift_edge_pct
+
+* worse case
+let zero_error = {$zero}.error_zero_pct
+let zero_step = abs({$zero}.step_zero_v)
+let edge_step = abs(step_edge_v)
+let error_pct = (zero_error + error_edge_pct + abs(zero_error - error_edge_pct))/2
+let step_abs_v = (zero_step + edge_step - abs(zero_step - edge_step))/2
+print error_pct step_abs_v
+
+* checks
+* A reference that still moves after 600 ns makes the error meaningless, and
+* an edge step that misses -0.6325 FS took a wrong decision or gain.
+let zero_drift = {$zero}.drift_zero_pct
+if zero_drift > 0.01
+  echo "Error: case 1 moves by $&zero_drift % of its step from 600 ns to 1 us"
+end
+if drift_edge_pct > 0.01
+  echo "Error: case 2 moves by $&drift_edge_pct % of its step from 600 ns to 1 us"
+end
+let edge_miss = abs(v1at600_edge - v1edge)/abs(v1edge)
+if edge_miss > 0.05
+  echo "Error: case 2 ends at $&v1at600_edge V against $&v1edge V"
+end
 .endc
 .end

@@ -7,8 +7,9 @@ Rovsig Design Notes
 
 Each note below records a failure met while the design was built, with its
 cause and the fix that was carried into the design or the bench. Notes 1.1
-to 1.11 come from the first cut, 1.12 to 1.17 from the redesign of ota1 and
-1.18 onwards from closing the corners.
+to 1.11 come from the first cut, 1.12 to 1.17 from the redesign of ota1,
+1.18 to 1.27 from closing the corners and 1.28 onwards from making the
+first integrator ready to draw.
 Figures called scratch come from sizing decks run by hand at tt outside the
 repository, which are not kept. The others name the ``signoff sim`` or CI
 run that made them.
@@ -633,3 +634,126 @@ found with the transient operating point of note 1.23. On the netlists of
 commit fe9b5b1 the start-up run at ss, 1.08 V, -40 C with bcs passives
 failed: ota2's output common mode ended 20.5 mV above VOCM, outside its
 20 mV window, which the common-mode loops of note 1.25 mended.
+
+1.28 Common-mode dip while the first integrator slews
+-----------------------------------------------------
+
+The settling error at ss_cold was 0.0965 % against 0.0009 to 0.0034 % at
+the other corners (CI run of commit 4a96541). A copy of the settle deck at
+ss_cold that printed more nodes (scratch run on the netlists of that
+commit) showed the cause. The tail carried about 90 uA and the sinks 76 uA,
+so the fully steered pair cut off the NMOS cascode on its own side and
+drove that folding node from 0.135 V to 0.67 V at 50 ns into phase 2. That
+output rose on its 20 uA source while the other fell at about 45 uA, and
+the output common mode dipped from 0.564 V to 0.501 V. Its recovery
+overshot to 0.615 V at 130 ns, v1 overshot by 8 mV, and at 180 ns the
+common mode was still 8 mV high and v1 0.22 mV off its final value.
+
+The sources of ota1 now carry more than half the tail and the sinks half
+the tail, the sources and half the trim. A fully steered pair then leaves
+each cascode on, and both outputs slew at half the tail. In the same
+probe on the final netlists the folding nodes stay within 40 mV and the
+common mode within 4 mV of its final value through the step.
+
+1.29 Sources in triode after the first current change
+-----------------------------------------------------
+
+The first version with balanced slewing (tail 96 uA, sources 56 uA, sinks
+116 uA, PMOS cascodes 400u, a 10u/0.5u cascode bias diode at 16 uA, 3 pF
+across the outputs) gave 62.7 dB at rest and 54.9 dB at 0.21 V a side at
+ss_hot, and 13.5 uVrms of noise at ff_hot (``signoff sim`` of ota1 and
+noise). An operating-point printout of the ota1 deck showed the sources at
+71 uA with 0.144 V across them against a saturation voltage of 0.179 V. Their
+diode current came from VBN while the sinks and the tail come from VBP, and
+at ss_hot the two references differ by 20 %, so the CMFB also moved the
+output common mode 49 mV above VOCM. The diode of the PMOS cascode bias ran
+at only 11 times the cascodes' density.
+
+Every local branch current of ota1 (the source diode and the cascode
+bias diode) is now mirrored from NBL in sink fingers, so the sources track
+the sinks and the tail over the corners. The cascode bias diode runs at
+18 times the cascodes' density, and the sinks have one finger more than the
+balance at tt needs, so that at ss_hot CMC sits near VBP and the output
+common mode within 26 mV of VOCM before the extra finger.
+
+1.30 Linear settling after the common-mode fix
+----------------------------------------------
+
+With the common mode held, the remaining error at ss_cold was a plain
+exponential with a time constant of about 21 ns, 0.058 % at 180 ns
+(``signoff sim`` of settle at ss_cold, tail 96 uA and 3 pF across the
+outputs). The loop crossed over at 8.0 MHz at ss_hot. The wideband noise
+that the first integrator samples follows kT over the load capacitance,
+and the current sources' share of it follows their gm against the pair's,
+so the crossover was raised with current, not by cutting the load. The
+tail is now 144 uA, the sources 84 uA and the sinks 180 uA, at the same
+current densities, and the load across the outputs is 24 units (3.6 pF).
+The crossover is then 9.7 MHz at ss_hot and 12.8 MHz at ff_hot, the error
+at ss_cold 0.006 % with the estimated wire loads of note 1.32 (``signoff
+sim`` of ota1 and settle), and the trim units were widened from 5.5u to 8u
+to keep the trim range, 18.2 mV at ss_cold (``signoff sim`` of trim). The
+macro's power at tt rises by about 0.26 mW, within the 0.8 mW of the
+power row.
+
+1.31 Booster input area
+-----------------------
+
+Booster input devices of 32u/4u in place of 16u/2u cut their in-band noise
+from 1.72 to 1.30 uVrms at ff_hot but raised their wideband noise from
+13.5 to 36.5 uV before the oversampling ratio, and the total from 12.77 to
+13.14 uVrms (``signoff sim`` of noise at ff_hot, with and without them).
+The larger gate on the folding node slows the booster loop. The boosters
+keep 16u/2u inputs.
+
+1.32 Estimated extracted loads
+------------------------------
+
+The wire loads of rovsig_integ1 and rovsig_ota1 now come from a floor plan
+of the drawn core: one array of 14 by 14 unit sites at a 14 um pitch with
+its ring of dummies, and ota1's rows beside it. Wires are taken at about
+0.08 fF per um, each MIM unit's lower plate at 2 fF and its upper plate at
+0.5 fF, because the kit's cap_cmim model holds neither. The largest loads
+are 145 fF on each output (forty lower plates of Ci1 and 800 um), 24 fF
+more from the twelve lower plates of the load units on each output, 75 fF
+on each summing node and 65 fF on each source drain net. With them, the
+settling error at ss_cold went from 0.008 % to 0.006 % (``signoff sim`` of
+settle at ss_cold, before and after, with the booster change of note 1.31
+in between), and the noise at ff_hot is 12.77 uVrms.
+
+1.33 Noise groups by connection
+-------------------------------
+
+The noise bench assigned each device to a group by its instance path
+(``xint1.xota.xm1``). The extracted netlist is flat and its devices are
+named by the extractor, so the bench would have stopped on the first
+unnamed device, and one group for everything would have put the switches
+back into the sampled term. ``scripts/netlist_groups.py`` now reads the
+netlist that ngspice runs, resolves it to the kit's devices and assigns
+each one by what it connects to: a MOS whose gate is on a clock or reset
+line is a switch, a cap_cmim a capacitor, a MOS with its gate on a summing
+node the input pair. On the netlists of commit 4a96541 the grouped figures
+at tt were equal to the last digit before and after the change, and the
+bench gave 11.3621676 uVrms against 11.3621675 on a copy with the
+integrator flattened and renamed (``signoff sim`` of noise at tt, and a
+run of the bench by hand on the flattened copy).
+
+1.34 Settling at the swing edge
+-------------------------------
+
+The settling step started at v1 = 0 and ended at 0.225 V, far from the
+largest v1 of the loop, and nothing showed that the 600 ns reference had
+settled. The settle deck now runs a second case after a reset of the
+circuit: x = -0.51 FS from reset takes the decisions -1, +1 and +1, and
+its third integration ends at -0.6325 FS (-0.3795 V), the largest v1 that
+a -0.43 FS loop run reaches in the loop equations. In both cases CLK low is
+stretched to 1.1 us, and the deck fails if v1 moves by more than 0.01 % of
+the step from 600 ns to 1 us, or if the second case ends more than 5 %
+from -0.3795 V. On the netlists of commit 4a96541 the second case gave
+0.0631 % at ss_cold and ended at -0.3758 V, against 0.0965 % for the first
+(``signoff sim`` of settle at tt and ss_cold). On those netlists the first
+case at ss_cold also depended on how long reset lasted: released four
+cycles later, with v1's common mode 14 mV lower at release, it gave
+0.0712 % (a scratch copy of the deck). The deck keeps one reset edge for
+both cases, because releasing the second case two cycles earlier, with its
+common mode still moving, raised its error to 0.167 %. The deck takes
+about 4.5 CPU-minutes a corner, against 2 before.

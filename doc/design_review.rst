@@ -9,7 +9,9 @@ The plan was reviewed before design work by reviewers who worked concrete
 cases through it. The table below keeps each finding, the fix carried into
 the design and the test or run that covers it. Findings R1 to R9 come from
 the first review, S1 from a second reading of the plan, F1 to F8 from the
-review of the first cut and F9 from the runs that closed the corners.
+review of the first cut, F9 from the runs that closed the corners and G1
+to G5 from the review of the corners landing, before the first integrator
+is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -98,9 +100,10 @@ review of the first cut and F9 from the runs that closed the corners.
        no settled reference, so a 25 ns time constant (0.25 % error) reads
        as 0.02 %, and a small step hides slewing.
      - serious
-     - CLK low is stretched to 650 ns in the measured cycle, the step is the
-       largest of the loop (x = -0.5 FS with D = 1) and the 180 ns value is
-       compared with the value at 600 ns, in % of the step.
+     - CLK low is stretched in the measured cycle (650 ns at first, 1.1 us
+       since G2), the step is the largest of the loop (x = 0.5 FS with the
+       decision D = -1 held from reset) and the 180 ns value is compared
+       with the value at 600 ns, in % of the step.
      - ``settling`` at every corner (``benches/settle.sp``), worst
        0.018 % at ss_hot in the CI run of commit 8ffcea5, and the
        project's own row ``settle_step``, which needs a v1 step of at least
@@ -205,6 +208,54 @@ review of the first cut and F9 from the runs that closed the corners.
      - ``tests/test_hold_cm.py`` (known leaks in both orders, a missing
        value fails) and the guard of the ota1, ota2 and noise decks at
        every corner.
+   * - G1
+     - Settling at ss_cold is 0.0965 % against 0.1 %, with nothing left for
+       the drawn core. The fully steered pair cuts a cascode off, the
+       outputs slew at 20 and 45 uA, and the common mode dips 60 mV and
+       is still 8 mV off at 180 ns.
+     - serious
+     - The sources carry more than half the tail, so both outputs slew at
+       half the tail and no cascode turns off. The tail is 144 uA and the
+       load 3.6 pF for the linear settling (notes 1.28 to 1.30).
+     - ``settling`` at every corner, and the project's own row
+       ``settling_margin`` (0.03 %), both on the schematic with the
+       estimated loads of note 1.32.
+   * - G2
+     - The settling step starts at v1 = 0 and never ends near the largest
+       v1 of the loop, where the output stack has the least room, and
+       nothing shows that the 600 ns reference has settled.
+     - moderate
+     - A second case with x = -0.51 FS ends its third integration at
+       -0.6325 FS, the peak v1 of a -0.43 FS loop run. In both cases v1
+       at 600 ns and at 1 us must agree within 0.01 % of the step, or the
+       deck fails.
+     - ``benches/settle.sp`` at every corner (both cases, the worse
+       printed).
+   * - G3
+     - Mirrors mix finger widths (8 um diode against 10 um sources, 12.5 um
+       booster tails against the 10 um reference, a 2 um cascode bias
+       diode against 10 um cascodes), which cannot share an
+       interdigitated row.
+     - serious
+     - Every mirrored group of ota1 uses one finger width, with its ratio
+       set by the finger count (note 1.29).
+     - The ota1 deck's currents at the four corners, and the drawn core's
+       rows.
+   * - G4
+     - The differential load is one cap_cmim, so its lower plate loads one
+       output only.
+     - moderate
+     - Twelve units face each way (XCDP, XCDN), and each output carries
+       their lower plates as a wire load.
+     - The extracted netlist's output capacitances, once drawn.
+   * - G5
+     - The noise bench groups devices by instance names that a flat,
+       renamed extracted netlist does not keep.
+     - serious
+     - Groups by connection (note 1.33).
+     - ``tests/test_netlist_groups.py`` (a flattened, renamed copy of the
+       fixture gives each group's device count; garbled input fails) and
+       the ``noise`` row.
 
 2. CI time
 ==========

@@ -176,13 +176,15 @@ XCI1N39 VGP   OUTN  cap_cmim w=10u l=10u
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-* Bottom plates carry the MIM's Metal5 plate to substrate, about 2 fF a unit.
-XWBSP  BSP    VSS    cparasitic c=25f
-XWBSN  BSN    VSS    cparasitic c=25f
-XWTSP  TSP    VSS    cparasitic c=10f
-XWTSN  TSN    VSS    cparasitic c=10f
-XWVGP  VGP    VSS    cparasitic c=15f
-XWVGN  VGN    VSS    cparasitic c=15f
-XWOP   OUTP   VSS    cparasitic c=90f
-XWON   OUTN   VSS    cparasitic c=90f
+* Estimated from a floor plan of the drawn core, one array of 14 by 14 unit
+* sites at 14 um pitch with its dummy ring: about 0.08 fF per um of wire,
+* 2 fF for each unit's lower plate and 0.5 fF for its upper plate.
+XWBSP  BSP    VSS    cparasitic c=40f $ ten lower plates, 250 um
+XWBSN  BSN    VSS    cparasitic c=40f
+XWTSP  TSP    VSS    cparasitic c=25f $ ten upper plates, 250 um
+XWTSN  TSN    VSS    cparasitic c=25f
+XWVGP  VGP    VSS    cparasitic c=75f $ forty upper plates, 700 um to the pair's gates
+XWVGN  VGN    VSS    cparasitic c=75f
+XWOP   OUTP   VSS    cparasitic c=145f $ forty lower plates, 800 um
+XWON   OUTN   VSS    cparasitic c=145f
 .ends rovsig_integ1

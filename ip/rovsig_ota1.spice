@@ -8,18 +8,18 @@
 * Local bias
 * ----------------------------------------------------------------------------
 * The sinks and PMOS sources are long for low flicker noise, so each gets a
-* diode of its own length. The two diodes run at 16 uA, because at 4 uA the
-* sinks' 24 pF of gate lagged VBP by microseconds at power-up, the tail
-* pulled both folding nodes to VDD and the boosters held the NMOS cascodes
-* off until the sinks caught up. The PMOS cascode gate sits one strongly
-* inverted diode below VDD, which leaves about 0.17 V across the sources
-* with cascodes in weak inversion.
+* diode of its own length and finger. The two diodes run at 16 uA, because
+* at 4 uA the sinks' gate lagged VBP by microseconds at power-up and the
+* boosters held the NMOS cascodes off until the sinks caught up. Every
+* branch current is taken from NBL, so the sources track the sinks and the
+* tail over the corners. The PMOS cascode gate sits one strongly inverted
+* cascode finger below VDD, which leaves about 0.17 V across the sources.
 XLP    NBL    VBP    VDD    VDD  sg13_lv_pmos w=40u  l=1u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 16 uA, four reference-diode fingers
 XLN    NBL    NBL    VSS    VSS  sg13_lv_nmos w=40u  l=8u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ four sink fingers
-XLM    PBL    VBN    VSS    VSS  sg13_lv_nmos w=16u  l=1u   ng=4  as=4.08p  ad=2.72p  ps=26.04u pd=17.36u $ 16 uA
-XLD    PBL    PBL    VDD    VDD  sg13_lv_pmos w=128u l=4u   ng=16 as=24.48p ad=21.76p ps=150.1u pd=133.4u $ 16 uA, source density
-XLQ    PCL    VBN    VSS    VSS  sg13_lv_nmos w=4u   l=1u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA
-XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 20 times the cascodes' density
+XLM    PBL    NBL    VSS    VSS  sg13_lv_nmos w=40u  l=8u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 16 uA, four sink fingers
+XLD    PBL    PBL    VDD    VDD  sg13_lv_pmos w=160u l=4u   ng=16 as=30.6p  ad=27.2p  ps=186.1u pd=165.4u $ 16 uA, sixteen source fingers
+XLQ    PCL    NBL    VSS    VSS  sg13_lv_nmos w=50u  l=8u   ng=5  as=10.2p  ad=10.2p  ps=62.04u pd=62.04u $ 20 uA, five sink fingers
+XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=10u  l=0.5u ng=1  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u $ one cascode finger at 18 times its density
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -28,51 +28,79 @@ XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=2u   l=0.5u ng=1  as=0.68p ad=0.
 * OUTP - OUTN = +A (INP - INN). The common-mode feedback steers half the
 * tail. Its capacitors hold OUT - CMC at VOCM - VBP, so the output common
 * mode moves by the shift of CMC that the sinks' mismatch to the sources
-* needs. With 24 uA on CMC that shift reached 19 mV at the hot corners.
-XMT    TAIL   VBP    VDD    VDD  sg13_lv_pmos w=100u l=1u   ng=10 as=20.4p  ad=17p    ps=124.1u pd=103.4u $ 40 uA fixed
-XMTC   TAIL   CMC    VDD    VDD  sg13_lv_pmos w=100u l=1u   ng=10 as=20.4p  ad=17p    ps=124.1u pd=103.4u $ 40 uA with CMC at VBP
+* needs. The sinks' finger count keeps that shift small at ss_hot, where
+* the output stack has the least room.
+XMT    TAIL   VBP    VDD    VDD  sg13_lv_pmos w=180u l=1u   ng=18 as=34p    ad=30.6p  ps=206.8u pd=186.1u $ 72 uA fixed
+XMTC   TAIL   CMC    VDD    VDD  sg13_lv_pmos w=180u l=1u   ng=18 as=34p    ad=30.6p  ps=206.8u pd=186.1u $ 72 uA with CMC at VBP
 XM1    FOLDN  INP    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163.2p ps=1017u pd=976.3u $ 1150 um2 for flicker, weak inversion
 XM2    FOLDP  INN    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163.2p ps=1017u pd=976.3u $ 1150 um2 for flicker, weak inversion
 
 * ----------------------------------------------------------------------------
 * Folding sinks
 * ----------------------------------------------------------------------------
-* 76 uA a side carries the pair, the cascode branch and half of the trim.
-XMSP   FOLDP  NBL    VSS    VSS  sg13_lv_nmos w=190u l=8u   ng=19 as=34p    ad=34p    ps=206.8u pd=206.8u $ long, low gm against the pair
-XMSN   FOLDN  NBL    VSS    VSS  sg13_lv_nmos w=190u l=8u   ng=19 as=34p    ad=34p    ps=206.8u pd=206.8u $ long, low gm against the pair
+* 180 uA a side carries half the tail, the cascode branch and half of the
+* trim. The sources carry more than half the tail, so a fully steered pair
+* never cuts a cascode off and both outputs slew at half the tail, which
+* keeps the output common mode still while v1 slews.
+XMSP   FOLDP  NBL    VSS    VSS  sg13_lv_nmos w=450u l=8u   ng=45 as=78.2p  ad=78.2p  ps=475.6u pd=475.6u $ 180 uA, long, low gm against the pair
+XMSN   FOLDN  NBL    VSS    VSS  sg13_lv_nmos w=450u l=8u   ng=45 as=78.2p  ad=78.2p  ps=475.6u pd=475.6u $ 180 uA, long, low gm against the pair
 
 * ----------------------------------------------------------------------------
 * Cascodes
 * ----------------------------------------------------------------------------
-XMNP   OUTP   GBP    FOLDP  VSS  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.5p   ad=6.8p   ps=53.4u  pd=42.72u $ boosted, weak inversion for headroom
-XMNN   OUTN   GBN    FOLDN  VSS  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.5p   ad=6.8p   ps=53.4u  pd=42.72u $ boosted, weak inversion for headroom
-XMPP   UPP    PBL    VDD    VDD  sg13_lv_pmos w=140u l=4u   ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u $ 20 uA, long for flicker, wide for 0.17 V
-XMPN   UPN    PBL    VDD    VDD  sg13_lv_pmos w=140u l=4u   ng=14 as=27.2p ad=23.8p ps=165.4u pd=144.8u $ 20 uA, long for flicker, wide for 0.17 V
-XMQP   OUTP   PCL    UPP    VDD  sg13_lv_pmos w=200u l=0.5u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u $ weak inversion, gm ro near 40 at 0.16 V
-XMQN   OUTN   PCL    UPN    VDD  sg13_lv_pmos w=200u l=0.5u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u $ weak inversion, gm ro near 40 at 0.16 V
+XMNP   OUTP   GBP    FOLDP  VSS  sg13_lv_nmos w=180u l=0.5u ng=36 as=32.3p  ad=30.6p  ps=202.9u pd=192.2u $ boosted, weak inversion for headroom
+XMNN   OUTN   GBN    FOLDN  VSS  sg13_lv_nmos w=180u l=0.5u ng=36 as=32.3p  ad=30.6p  ps=202.9u pd=192.2u $ boosted, weak inversion for headroom
+XMPP   UPP    PBL    VDD    VDD  sg13_lv_pmos w=840u l=4u   ng=84 as=146.2p ad=142.8p ps=889.2u pd=868.6u $ 84 uA, long for flicker, wide for headroom
+XMPN   UPN    PBL    VDD    VDD  sg13_lv_pmos w=840u l=4u   ng=84 as=146.2p ad=142.8p ps=889.2u pd=868.6u $ 84 uA, long for flicker, wide for headroom
+XMQP   OUTP   PCL    UPP    VDD  sg13_lv_pmos w=760u l=0.5u ng=76 as=132.6p ad=129.2p ps=806.5u pd=785.8u $ weak inversion
+XMQN   OUTN   PCL    UPN    VDD  sg13_lv_pmos w=760u l=0.5u ng=76 as=132.6p ad=129.2p ps=806.5u pd=785.8u $ weak inversion
 
 * ----------------------------------------------------------------------------
 * Cascode boosters
 * ----------------------------------------------------------------------------
 * Each NMOS cascode gate is driven by a PMOS-input amplifier that holds its
 * folding node at VBNC. The sensing device drains into the output side.
-XBTP   BTP    VBP    VDD    VDD  sg13_lv_pmos w=25u  l=1u   ng=2  as=8.5p   ad=4.25p  ps=51.36u pd=25.68u $ 10 uA
-XBAP   GBP    FOLDP  BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p ad=2.72p ps=33.36u pd=16.68u $ senses FOLDP, area for flicker
-XBRP   BDP    VBNC   BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p ad=2.72p ps=33.36u pd=16.68u $ reference side
+XBTP   BTP    VBP    VDD    VDD  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p   ad=3.4p   ps=41.36u pd=20.68u $ 8 uA
+XBAP   GBP    FOLDP  BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ senses FOLDP, area for flicker
+XBRP   BDP    VBNC  BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ reference side
 XBDP   BDP    BDP    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror diode, low gm
 XBMP   GBP    BDP    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output, low gm
-XBTN   BTN    VBP    VDD    VDD  sg13_lv_pmos w=25u  l=1u   ng=2  as=8.5p   ad=4.25p  ps=51.36u pd=25.68u $ 10 uA
-XBAN   GBN    FOLDN  BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p ad=2.72p ps=33.36u pd=16.68u $ senses FOLDN, area for flicker
-XBRN   BDN    VBNC   BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p ad=2.72p ps=33.36u pd=16.68u $ reference side
+XBTN   BTN    VBP    VDD    VDD  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p   ad=3.4p   ps=41.36u pd=20.68u $ 8 uA
+XBAN   GBN    FOLDN  BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ senses FOLDN, area for flicker
+XBRN   BDN    VBNC  BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ reference side
 XBDN   BDN    BDN    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror diode, low gm
 XBMN   GBN    BDN    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output, low gm
 
 * ----------------------------------------------------------------------------
 * Differential load
 * ----------------------------------------------------------------------------
-* Sets the loop's crossover near 10 MHz, well under the folding and booster
-* poles, and narrows the band of the sampled thermal noise.
-XCD    OUTP   OUTN   cap_cmim w=40u l=40u $ 2.4 pF, 4.8 pF a side differentially
+* 3.6 pF sets the loop's crossover near 11 MHz, well under the folding and
+* booster poles, and narrows the band of the sampled thermal noise. Half the
+* units face each way, so both outputs carry the same lower-plate load.
+XCDP00 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP01 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP02 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP03 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP04 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP05 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP06 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP07 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP08 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP09 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP10 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDP11 OUTP   OUTN   cap_cmim w=10u l=10u
+XCDN00 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN01 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN02 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN03 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN04 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN05 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN06 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN07 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN08 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN09 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN10 OUTN   OUTP   cap_cmim w=10u l=10u
+XCDN11 OUTN   OUTP   cap_cmim w=10u l=10u
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback
@@ -104,12 +132,30 @@ XS4NP  RBN    P2B    VBP    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-XWFP   FOLDP  VSS    cparasitic c=20f
-XWFN   FOLDN  VSS    cparasitic c=20f
-XWGP   GBP    VSS    cparasitic c=4f
+* Estimated from a floor plan of the drawn core: the folding rows beside the
+* capacitor array, about 0.08 fF per um of wire, and 2 fF for each MIM
+* unit's lower plate.
+XWFP   FOLDP  VSS    cparasitic c=40f $ pair drains, sink and cascode rows, booster gate
+XWFN   FOLDN  VSS    cparasitic c=40f
+XWUP   UPP    VSS    cparasitic c=65f $ four rows of source drains
+XWUN   UPN    VSS    cparasitic c=65f
+XWOP   OUTP   VSS    cparasitic c=24f $ lower plates of twelve XCD units
+XWON   OUTN   VSS    cparasitic c=24f
+XWGP   GBP    VSS    cparasitic c=10f
 XCBP   GBP    VSS    cap_cmim w=8u l=8u $ booster bandwidth under the folding pole
-XWGN   GBN    VSS    cparasitic c=4f
+XWGN   GBN    VSS    cparasitic c=10f
 XCBN   GBN    VSS    cap_cmim w=8u l=8u $ booster bandwidth under the folding pole
-XWT    TAIL   VSS    cparasitic c=20f
-XWC    CMC    VSS    cparasitic c=6f
+XWBTP  BTP    VSS    cparasitic c=5f
+XWBTN  BTN    VSS    cparasitic c=5f
+XWBDP  BDP    VSS    cparasitic c=5f
+XWBDN  BDN    VSS    cparasitic c=5f
+XWT    TAIL   VSS    cparasitic c=30f
+XWC    CMC    VSS    cparasitic c=20f $ with the sense units' lower plates
+XWRTP  RTP    VSS    cparasitic c=8f
+XWRTN  RTN    VSS    cparasitic c=8f
+XWRBP  RBP    VSS    cparasitic c=10f
+XWRBN  RBN    VSS    cparasitic c=10f
+XWNB   NBL    VSS    cparasitic c=60f $ sink and local-diode gates
+XWPB   PBL    VSS    cparasitic c=60f $ source gates
+XWPC   PCL    VSS    cparasitic c=20f
 .ends rovsig_ota1

@@ -3,21 +3,21 @@
 * ============================================================================
 .subckt rovsig_trim VDD VSS VBP T5 T4 T3 T2 T1 T0 FOLDP FOLDN
 
-* A unit is a 5.5u/6.5u PMOS finger at VBP, about 0.33 uA, so one code step
-* moves two units from one folding node to the other, 0.66 uA against the
-* input pair's 1 mS. Bit k is one device of 2^k unit fingers. The kit's
+* A unit is an 8u/6.5u PMOS finger at VBP, about 0.48 uA, so one code step
+* moves two units from one folding node to the other, 0.96 uA against the
+* input pair's 1.4 mS. Bit k is one device of 2^k unit fingers. The kit's
 * mismatch model scales with gate area, so its spread is that of 2^k
 * separate units.
 
 * ----------------------------------------------------------------------------
 * Unit sources
 * ----------------------------------------------------------------------------
-XU5    D5     VBP    VDD    VDD  sg13_lv_pmos w=176u l=6.5u ng=32 as=31.79p ad=29.92p ps=198.6u pd=186.9u $ 32 units, 36 um2 each for 2 % sigma
-XU4    D4     VBP    VDD    VDD  sg13_lv_pmos w=88u l=6.5u ng=16 as=16.83p ad=14.96p ps=105.1u pd=93.44u $ 16 units, 36 um2 each for 2 % sigma
-XU3    D3     VBP    VDD    VDD  sg13_lv_pmos w=44u l=6.5u ng=8 as=9.35p ad=7.48p ps=58.4u pd=46.72u $ 8 units, 36 um2 each for 2 % sigma
-XU2    D2     VBP    VDD    VDD  sg13_lv_pmos w=22u l=6.5u ng=4 as=5.61p ad=3.74p ps=35.04u pd=23.36u $ 4 units, 36 um2 each for 2 % sigma
-XU1    D1     VBP    VDD    VDD  sg13_lv_pmos w=11u l=6.5u ng=2 as=3.74p ad=1.87p ps=23.36u pd=11.68u $ 2 units, 36 um2 each for 2 % sigma
-XU0    D0     VBP    VDD    VDD  sg13_lv_pmos w=5.5u l=6.5u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u $ 1 unit, 36 um2 each for 2 % sigma
+XU5    D5     VBP    VDD    VDD  sg13_lv_pmos w=256u l=6.5u ng=32 as=46.24p ad=43.52p ps=283.6u pd=266.9u $ 32 units, 52 um2 each for 2 % sigma
+XU4    D4     VBP    VDD    VDD  sg13_lv_pmos w=128u l=6.5u ng=16 as=24.48p ad=21.76p ps=150.1u pd=133.4u $ 16 units, 52 um2 each for 2 % sigma
+XU3    D3     VBP    VDD    VDD  sg13_lv_pmos w=64u l=6.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u $ 8 units, 52 um2 each for 2 % sigma
+XU2    D2     VBP    VDD    VDD  sg13_lv_pmos w=32u l=6.5u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 4 units, 52 um2 each for 2 % sigma
+XU1    D1     VBP    VDD    VDD  sg13_lv_pmos w=16u l=6.5u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ 2 units, 52 um2 each for 2 % sigma
+XU0    D0     VBP    VDD    VDD  sg13_lv_pmos w=8u l=6.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 unit, 52 um2 each for 2 % sigma
 
 * ----------------------------------------------------------------------------
 * Steering

@@ -4,7 +4,6 @@
 
 import math
 from dataclasses import dataclass
-from fnmatch import fnmatchcase
 from pathlib import Path
 
 import numpy as np
@@ -137,36 +136,6 @@ def integrate(frequency, density):
 # ------------------------------------------------------------------------------
 # Groups
 # ------------------------------------------------------------------------------
-def instance_path(device):
-    """The levels of a device's name, less the type letter ngspice puts first.
-
-    ngspice names a device of a subcircuit n.xint1.xota.xm1.nsg13_lv_pmos, and
-    one of the top level by itself (rsup).
-    """
-    levels = device.lower().split(".")
-    if len(levels) == 1:
-        return levels
-    if len(levels[0]) != 1 or not levels[0].isalpha() or not all(levels[1:]):
-        raise NoiseError(f"the device name {device} cannot be read as a type letter and an instance path")
-    return levels[1:]
-
-
-def matches(pattern, levels):
-    """A pattern matches the leading levels of a path, one glob a level."""
-    words = pattern.lower().split(".")
-    return len(words) <= len(levels) and all(fnmatchcase(level, word) for level, word in zip(levels, words))
-
-
-def group_of(device, groups):
-    levels = instance_path(device)
-    found = [group for group, patterns in groups.items() if any(matches(pattern, levels) for pattern in patterns)]
-    if not found:
-        raise NoiseError(f"the device {device} falls in no noise group")
-    if len(found) > 1:
-        raise NoiseError(f"the device {device} falls in the noise groups {', '.join(found)}")
-    return found[0]
-
-
 def check_total(spectrum, path=""):
     summed = sum((density ** 2 for density in spectrum.devices.values()), np.zeros_like(spectrum.total))
     expected = spectrum.total ** 2
@@ -178,14 +147,18 @@ def check_total(spectrum, path=""):
                          f"at {spectrum.frequency[worst]:.6g} Hz")
 
 
-def powers(path, groups):
-    """Integrated noise power in V^2 of each group, in the order of the table, and of the whole spectrum."""
+def powers(path, grouping):
+    """Integrated noise power in V^2 of each group, in the order of the grouping's names, and of the whole
+    spectrum. The grouping puts a device name of the density plot in one of its names (group_of)."""
     spectrum = read(path)
     if not spectrum.devices:
         raise NoiseError(f"{path} holds no device columns")
     check_total(spectrum, path)
 
-    result = {group: 0.0 for group in groups}
+    result = {group: 0.0 for group in grouping.names}
     for device, density in spectrum.devices.items():
-        result[group_of(device, groups)] += integrate(spectrum.frequency, density)
+        group = grouping.group_of(device)
+        if group not in result:
+            raise NoiseError(f"the device {device} falls in {group}, which is not one of the groups")
+        result[group] += integrate(spectrum.frequency, density)
     return result, integrate(spectrum.frequency, spectrum.total)

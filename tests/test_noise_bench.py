@@ -7,11 +7,10 @@ import math
 import re
 import stat
 
-import numpy as np
 import pytest
 
-from conftest import ROOT, log_grid, write_density
-from scripts import noise_groups
+from conftest import CASES, ROOT, log_grid, write_density
+from scripts import netlist_groups
 
 _spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
 noise = importlib.util.module_from_spec(_spec)
@@ -31,6 +30,7 @@ DEVICES = {
     "n.xint1.xota.xm1.nsg13_lv_pmos": ("input_pair", 40e-9),
     "n.xint1.xota.xm2.nsg13_lv_pmos": ("input_pair", 30e-9),
     "n.xint1.xs4pn.nsg13_lv_nmos":    ("switches", 90e-9),
+    "r.xint1.xcs1p3.r1":              ("capacitors", 60e-9),
     "n.xtrim.xu5.nsg13_lv_pmos":      ("trim", 20e-9),
     "rrp":                            ("bench", 5e-9),
 }
@@ -40,7 +40,7 @@ DEVICES = {
 def environ(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
-    netlist.write_text("* cells\n")
+    netlist.write_text((CASES / "noise_cells.spice").read_text())
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "run"),
             "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_FCLK": "2.56e6", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "85"}
 
@@ -166,8 +166,8 @@ def test_fixture_holds_no_blocks():
     ("n.xclk.xrg1.nr1", "clocks"),
     ("rsup", "bench"),
 ])
-def test_groups(device, group):
-    assert noise_groups.group_of(device, noise.GROUPS) == group
+def test_groups(environ, device, group):
+    assert noise.grouping(noise.settings(environ)).group_of(device) == group
 
 
 def test_sampled_term_leaves_out_the_sampling_network():
@@ -241,8 +241,32 @@ def test_wrong_plot_fails(environ):
 def test_unknown_device_fails(environ):
     setup = noise.settings(environ)
     _spectra(setup.folder, DEVICES | {"n.xint1.xota.xmz.nsg13_lv_nmos": ("", 1e-9)})
-    with pytest.raises(noise_groups.NoiseError, match=r"n\.xint1\.xota\.xmz\.nsg13_lv_nmos falls in no noise group"):
+    with pytest.raises(netlist_groups.NetlistError, match=r"n\.xint1\.xota\.xmz\.nsg13_lv_nmos of the density plot"):
         noise.evaluate(setup, _log())
+
+
+def test_device_without_group_fails(environ):
+    setup = noise.settings(environ)
+    _spectra(setup.folder)
+    rules = [rule for rule in noise.RULES if rule[0] != "trim"]
+    with pytest.raises(netlist_groups.NetlistError, match=r"n\.xtrim\.xu5\.nsg13_lv_pmos falls in no noise group"):
+        noise.evaluate(setup, _log(), noise.grouping(setup, rules))
+
+
+@pytest.mark.parametrize("group", ["switches", "capacitors", "bench"])
+def test_empty_unsampled_group_fails(environ, group):
+    setup = noise.settings(environ)
+    _spectra(setup.folder, {device: value for device, value in DEVICES.items() if value[0] != group})
+    with pytest.raises(noise.NoiseBenchError, match=f"no device of the density plot falls in {group}$"):
+        noise.evaluate(setup, _log())
+
+
+def test_garbled_netlist_fails_before_the_run(environ, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist.read_text().replace("XMT TAIL VBP VDD VDD sg13_lv_pmos", "XMT TAIL VBP sg13_lv_pmos"))
+    with pytest.raises(netlist_groups.NetlistError, match="xmt has 2 nodes, and sg13_lv_pmos has 4"):
+        noise.run(noise.settings(environ))
+    assert not (tmp_path / "run" / "noise.sp").exists()
 
 
 # ------------------------------------------------------------------------------
@@ -286,7 +310,7 @@ def test_command_prints_figures(command, capsys, environ):
     ("cp SPECTRA/noise_inband.wrdata .\ncat <<END\nLOGEND\n", "wrote no noise_wide.wrdata"),
     ("cp SPECTRA/noise_inband.wrdata SPECTRA/noise_wide.wrdata .\n", "op_v1_mv 0 times"),
     ("cp SPECTRA/noise_inband.wrdata .\nhead -c 3000 SPECTRA/noise_wide.wrdata > noise_wide.wrdata\n"
-     "cat <<END\nLOGEND\n", r"line \d+ has 5 values"),
+     "cat <<END\nLOGEND\n", r"line \d+ has \d+ values for 11 columns"),
 ])
 def test_command_fails(command, capsys, body, message):
     assert command(body) != 0

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, log_grid, write_density
-from scripts import noise_groups
+from scripts import netlist_groups, noise_groups
 
 FOUR_KT = 4 * 1.380649e-23 * 300.15
 CHAIN   = 6e3
@@ -30,16 +30,37 @@ def resistors(tmp_path_factory):
     return folder / "noise_resistors.wrdata"
 
 
-@pytest.mark.parametrize("groups", [
-    {"chain": ["xchain"], "shunt": ["xshunt"]},
-    {"shunt": ["xshunt.r4"], "chain": ["xchain.r*"]},
+def _any(device):
+    return True
+
+
+def _grounded(device):
+    return "0" in device.ends
+
+
+def _floating(device):
+    return "0" not in device.ends
+
+
+def _inner(device):
+    return all(netlist_groups.internal(net) for net in device.ends)
+
+
+def _resistor_groups(*rules):
+    netlist = netlist_groups.parse([("noise_resistors.sp", (CASES / "noise_resistors.sp").read_text())])
+    return netlist_groups.Grouping(netlist, rules)
+
+
+@pytest.mark.parametrize("rules", [
+    (("chain", "xchain", _any), ("shunt", "xshunt", _any)),
+    (("shunt", "xshunt", _grounded), ("chain", "xchain", _floating)),
 ])
-def test_resistor_groups_known_answer(resistors, groups):
-    found, total = noise_groups.powers(resistors, groups)
+def test_resistor_groups_known_answer(resistors, rules):
+    found, total = noise_groups.powers(resistors, _resistor_groups(*rules))
     band = 10e3 - 1
     chain = FOUR_KT * CHAIN * (SHUNT / (CHAIN + SHUNT)) ** 2 * band
     shunt = FOUR_KT * SHUNT * (CHAIN / (CHAIN + SHUNT)) ** 2 * band
-    assert list(found) == list(groups)
+    assert list(found) == [group for group, _, _ in rules]
     assert found["chain"] == pytest.approx(chain, rel=0.01)
     assert found["shunt"] == pytest.approx(shunt, rel=0.01)
     assert total == pytest.approx(FOUR_KT * CHAIN * SHUNT / (CHAIN + SHUNT) * band, rel=0.01)
@@ -52,13 +73,14 @@ def test_resistor_columns(resistors):
 
 
 def test_resistor_without_group_fails(resistors):
-    with pytest.raises(noise_groups.NoiseError, match=r"r\.xshunt\.r4 falls in no noise group"):
-        noise_groups.powers(resistors, {"chain": ["xchain"]})
+    with pytest.raises(netlist_groups.NetlistError, match=r"r\.xshunt\.r4 falls in no noise group"):
+        noise_groups.powers(resistors, _resistor_groups(("chain", "xchain", _any)))
 
 
 def test_resistor_in_two_groups_fails(resistors):
-    with pytest.raises(noise_groups.NoiseError, match=r"r\.xchain\.r2 falls in the noise groups chain, middle"):
-        noise_groups.powers(resistors, {"chain": ["xchain"], "middle": ["xchain.r2"], "shunt": ["xshunt"]})
+    grouping = _resistor_groups(("chain", "xchain", _any), ("middle", "xchain", _inner), ("shunt", "xshunt", _any))
+    with pytest.raises(netlist_groups.NetlistError, match=r"r\.xchain\.r2 falls in the noise groups chain, middle"):
+        noise_groups.powers(resistors, grouping)
 
 
 # ------------------------------------------------------------------------------
@@ -84,7 +106,30 @@ def test_integrate_zero_end():
 # ------------------------------------------------------------------------------
 # Device columns
 # ------------------------------------------------------------------------------
-GROUPS = {"pair": ["xint1.xota.xm1"], "shunt": ["rload"], "bias": ["xbias"]}
+NETLIST = """\
+XINT1  a      b      integ
+XBIAS  a      b      bias
+RLOAD  a      0      1k
+.subckt integ p q
+XOTA   p      q      ota
+.ends integ
+.subckt ota p q
+XM1    p      q      p      q      sg13_lv_pmos w=1u l=1u
+.ends ota
+.subckt bias p q
+XR1    p      q      q      rppd w=1u l=10u
+XM1    p      p      q      q      sg13_lv_nmos w=1u l=1u
+.ends bias
+"""
+
+
+def _grouping(*extra, first=False):
+    rules = (("pair", "xint1", lambda device: device.gate == "b"), ("shunt", "", _grounded), ("bias", "xbias", _any))
+    rules = (*extra, *rules) if first else (*rules, *extra)
+    return netlist_groups.Grouping(netlist_groups.parse([("netlist", NETLIST)]), rules)
+
+
+GROUPS = _grouping()
 
 
 def _device_file(path, total=None):
@@ -129,25 +174,38 @@ def test_total_must_match_devices(tmp_path, scale, fails):
 
 
 @pytest.mark.parametrize("device, message", [
-    ("onoise_n.xint1.xota.xm9.nsg13_lv_pmos", r"n\.xint1\.xota\.xm9\.nsg13_lv_pmos falls in no noise group"),
-    ("onoise_n.xint1.xota.xm1a.nsg13_lv_pmos", r"xm1a\.nsg13_lv_pmos falls in no noise group"),
-    ("onoise_n.xbias.xm1.nsg13_lv_pmos", None),
+    ("onoise_n.xint1.xota.xm9.nsg13_lv_pmos", r"n\.xint1\.xota\.xm9\.nsg13_lv_pmos of the density plot is not in"),
+    ("onoise_n.xint1.xota.xm1a.nsg13_lv_pmos", r"xm1a\.nsg13_lv_pmos of the density plot is not in"),
+    ("onoise_n.xint1.xm1.nsg13_lv_pmos", r"xint1\.xm1\.nsg13_lv_pmos of the density plot is not in"),
+    ("onoise_n.xbias.xm1.nsg13_lv_nmos", None),
 ])
-def test_pattern_levels(tmp_path, device, message):
+def test_device_levels(tmp_path, device, message):
     frequency = log_grid(1, 10e3)
     path = write_density(tmp_path / "d.wrdata", frequency, [(device, 1e-9)])
     if message:
-        with pytest.raises(noise_groups.NoiseError, match=message):
+        with pytest.raises(netlist_groups.NetlistError, match=message):
             noise_groups.powers(path, GROUPS)
     else:
         assert noise_groups.powers(path, GROUPS)[0]["bias"] > 0
 
 
-def test_two_groups_in_both_orders(tmp_path):
+@pytest.mark.parametrize("first", [True, False])
+def test_two_groups_in_both_orders(tmp_path, first):
     path = _device_file(tmp_path / "d.wrdata")
-    for groups in ({"ota": ["xint1.xota"], **GROUPS}, {**GROUPS, "ota": ["xint1.x*"]}):
-        with pytest.raises(noise_groups.NoiseError, match="xm1.nsg13_lv_pmos falls in the noise groups"):
-            noise_groups.powers(path, groups)
+    order = "ota, pair" if first else "pair, ota"
+    with pytest.raises(netlist_groups.NetlistError, match=f"xm1.nsg13_lv_pmos falls in the noise groups {order}$"):
+        noise_groups.powers(path, _grouping(("ota", "xint1", _any), first=first))
+
+
+def test_group_outside_the_names_fails(tmp_path):
+    class Stray:
+        names = ("pair", "shunt")
+
+        def group_of(self, device):
+            return "bias" if "xbias" in device else GROUPS.group_of(device)
+
+    with pytest.raises(noise_groups.NoiseError, match=r"n\.xbias\.xr1\.nr1 falls in bias, which is not one of"):
+        noise_groups.powers(_device_file(tmp_path / "d.wrdata"), Stray())
 
 
 # ------------------------------------------------------------------------------
@@ -176,5 +234,5 @@ def test_garbled_file_fails(tmp_path, edit, message):
 
 def test_unreadable_device_name_fails(tmp_path):
     path = write_density(tmp_path / "d.wrdata", log_grid(1, 10e3), [("onoise_xint1..xm1", 1e-9)])
-    with pytest.raises(noise_groups.NoiseError, match="cannot be read"):
-        noise_groups.powers(path, {"all": ["*"]})
+    with pytest.raises(netlist_groups.NetlistError, match="cannot be read"):
+        noise_groups.powers(path, GROUPS)
