@@ -658,9 +658,9 @@ common mode within 4 mV of its final value through the step.
 1.29 Sources in triode after the first current change
 -----------------------------------------------------
 
-The first version with balanced slewing (tail 96 uA, sources 56 uA, sinks
-116 uA, PMOS cascodes 400u, a 10u/0.5u cascode bias diode at 16 uA, 3 pF
-across the outputs) gave 62.7 dB at rest and 54.9 dB at 0.21 V a side at
+The first version with balanced slewing (by its mirror ratios a tail of
+96 uA, sources of 56 uA and sinks of 116 uA, PMOS cascodes of 400u, a
+10u/0.5u cascode bias diode at 16 uA, and 3 pF across the outputs) gave 62.7 dB at rest and 54.9 dB at 0.21 V a side at
 ss_hot, and 13.5 uVrms of noise at ff_hot (``signoff sim`` of ota1 and
 noise). An operating-point printout of the ota1 deck showed the sources at
 71 uA with 0.144 V across them against a saturation voltage of 0.179 V. Their
@@ -672,9 +672,10 @@ at only 11 times the cascodes' density.
 Every local branch current of ota1 (the source diode and the cascode
 bias diode) is now mirrored from NBL in sink fingers, so the sources track
 the sinks and the tail over the corners. The cascode bias diode runs at
-18 times the cascodes' density, and the sinks have one finger more than the
-balance at tt needs, so that at ss_hot CMC sits near VBP and the output
-common mode within 26 mV of VOCM before the extra finger.
+18 times the cascodes' density. The sinks have 45 fingers, so that at
+ss_hot CMC sits at VBP (0.3 mV apart in the ota1 deck's operating point).
+With 44 fingers CMC sat 8 mV above VBP and the output common mode 26 mV
+above VOCM, where the output stack has the least room.
 
 1.30 Linear settling after the common-mode fix
 ----------------------------------------------
@@ -685,15 +686,16 @@ exponential with a time constant of about 21 ns, 0.058 % at 180 ns
 outputs). The loop crossed over at 8.0 MHz at ss_hot. The wideband noise
 that the first integrator samples follows kT over the load capacitance,
 and the current sources' share of it follows their gm against the pair's,
-so the crossover was raised with current, not by cutting the load. The
-tail is now 144 uA, the sources 84 uA and the sinks 180 uA, at the same
-current densities, and the load across the outputs is 24 units (3.6 pF).
+so the crossover was raised with current, not by cutting the load. At tt
+the tail now carries 150 uA, the sources 102 uA and the sinks 197 uA, at
+the same current densities, and the load across the outputs is 24 units
+(3.6 pF).
 The crossover is then 9.7 MHz at ss_hot and 12.8 MHz at ff_hot, the error
 at ss_cold 0.006 % with the estimated wire loads of note 1.32 (``signoff
 sim`` of ota1 and settle), and the trim units were widened from 5.5u to 8u
 to keep the trim range, 18.2 mV at ss_cold (``signoff sim`` of trim). The
-macro's power at tt rises by about 0.26 mW, within the 0.8 mW of the
-power row.
+macro's power at tt rose from 0.404 to 0.692 mW (``signoff sim`` of loop
+at tt and -0.43 FS), within the 0.8 mW of the power row.
 
 1.31 Booster input area
 -----------------------

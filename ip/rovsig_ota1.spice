@@ -8,17 +8,17 @@
 * Local bias
 * ----------------------------------------------------------------------------
 * The sinks and PMOS sources are long for low flicker noise, so each gets a
-* diode of its own length and finger. The two diodes run at 16 uA, because
+* diode of its own length and finger. The two diodes run near 20 uA, because
 * at 4 uA the sinks' gate lagged VBP by microseconds at power-up and the
 * boosters held the NMOS cascodes off until the sinks caught up. Every
 * branch current is taken from NBL, so the sources track the sinks and the
 * tail over the corners. The PMOS cascode gate sits one strongly inverted
 * cascode finger below VDD, which leaves about 0.17 V across the sources.
-XLP    NBL    VBP    VDD    VDD  sg13_lv_pmos w=40u  l=1u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 16 uA, four reference-diode fingers
+XLP    NBL    VBP    VDD    VDD  sg13_lv_pmos w=40u  l=1u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 18 uA, four reference-diode fingers
 XLN    NBL    NBL    VSS    VSS  sg13_lv_nmos w=40u  l=8u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ four sink fingers
-XLM    PBL    NBL    VSS    VSS  sg13_lv_nmos w=40u  l=8u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 16 uA, four sink fingers
-XLD    PBL    PBL    VDD    VDD  sg13_lv_pmos w=160u l=4u   ng=16 as=30.6p  ad=27.2p  ps=186.1u pd=165.4u $ 16 uA, sixteen source fingers
-XLQ    PCL    NBL    VSS    VSS  sg13_lv_nmos w=50u  l=8u   ng=5  as=10.2p  ad=10.2p  ps=62.04u pd=62.04u $ 20 uA, five sink fingers
+XLM    PBL    NBL    VSS    VSS  sg13_lv_nmos w=40u  l=8u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 20 uA, four sink fingers
+XLD    PBL    PBL    VDD    VDD  sg13_lv_pmos w=160u l=4u   ng=16 as=30.6p  ad=27.2p  ps=186.1u pd=165.4u $ 20 uA, sixteen source fingers
+XLQ    PCL    NBL    VSS    VSS  sg13_lv_nmos w=50u  l=8u   ng=5  as=10.2p  ad=10.2p  ps=62.04u pd=62.04u $ 25 uA, five sink fingers
 XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=10u  l=0.5u ng=1  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u $ one cascode finger at 18 times its density
 
 * ----------------------------------------------------------------------------
@@ -30,28 +30,28 @@ XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=10u  l=0.5u ng=1  as=3.4p   ad=3
 * mode moves by the shift of CMC that the sinks' mismatch to the sources
 * needs. The sinks' finger count keeps that shift small at ss_hot, where
 * the output stack has the least room.
-XMT    TAIL   VBP    VDD    VDD  sg13_lv_pmos w=180u l=1u   ng=18 as=34p    ad=30.6p  ps=206.8u pd=186.1u $ 72 uA fixed
-XMTC   TAIL   CMC    VDD    VDD  sg13_lv_pmos w=180u l=1u   ng=18 as=34p    ad=30.6p  ps=206.8u pd=186.1u $ 72 uA with CMC at VBP
+XMT    TAIL   VBP    VDD    VDD  sg13_lv_pmos w=180u l=1u   ng=18 as=34p    ad=30.6p  ps=206.8u pd=186.1u $ 79 uA fixed
+XMTC   TAIL   CMC    VDD    VDD  sg13_lv_pmos w=180u l=1u   ng=18 as=34p    ad=30.6p  ps=206.8u pd=186.1u $ 79 uA with CMC at VBP
 XM1    FOLDN  INP    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163.2p ps=1017u pd=976.3u $ 1150 um2 for flicker, weak inversion
 XM2    FOLDP  INN    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163.2p ps=1017u pd=976.3u $ 1150 um2 for flicker, weak inversion
 
 * ----------------------------------------------------------------------------
 * Folding sinks
 * ----------------------------------------------------------------------------
-* 180 uA a side carries half the tail, the cascode branch and half of the
-* trim. The sources carry more than half the tail, so a fully steered pair
+* Each sink carries half the tail, the cascode branch and half of the trim
+* (75, 102 and 20 uA at tt). The sources carry more than half the tail, so a fully steered pair
 * never cuts a cascode off and both outputs slew at half the tail, which
 * keeps the output common mode still while v1 slews.
-XMSP   FOLDP  NBL    VSS    VSS  sg13_lv_nmos w=450u l=8u   ng=45 as=78.2p  ad=78.2p  ps=475.6u pd=475.6u $ 180 uA, long, low gm against the pair
-XMSN   FOLDN  NBL    VSS    VSS  sg13_lv_nmos w=450u l=8u   ng=45 as=78.2p  ad=78.2p  ps=475.6u pd=475.6u $ 180 uA, long, low gm against the pair
+XMSP   FOLDP  NBL    VSS    VSS  sg13_lv_nmos w=450u l=8u   ng=45 as=78.2p  ad=78.2p  ps=475.6u pd=475.6u $ 197 uA, long, low gm against the pair
+XMSN   FOLDN  NBL    VSS    VSS  sg13_lv_nmos w=450u l=8u   ng=45 as=78.2p  ad=78.2p  ps=475.6u pd=475.6u $ 197 uA, long, low gm against the pair
 
 * ----------------------------------------------------------------------------
 * Cascodes
 * ----------------------------------------------------------------------------
 XMNP   OUTP   GBP    FOLDP  VSS  sg13_lv_nmos w=180u l=0.5u ng=36 as=32.3p  ad=30.6p  ps=202.9u pd=192.2u $ boosted, weak inversion for headroom
 XMNN   OUTN   GBN    FOLDN  VSS  sg13_lv_nmos w=180u l=0.5u ng=36 as=32.3p  ad=30.6p  ps=202.9u pd=192.2u $ boosted, weak inversion for headroom
-XMPP   UPP    PBL    VDD    VDD  sg13_lv_pmos w=840u l=4u   ng=84 as=146.2p ad=142.8p ps=889.2u pd=868.6u $ 84 uA, long for flicker, wide for headroom
-XMPN   UPN    PBL    VDD    VDD  sg13_lv_pmos w=840u l=4u   ng=84 as=146.2p ad=142.8p ps=889.2u pd=868.6u $ 84 uA, long for flicker, wide for headroom
+XMPP   UPP    PBL    VDD    VDD  sg13_lv_pmos w=840u l=4u   ng=84 as=146.2p ad=142.8p ps=889.2u pd=868.6u $ 102 uA, long for flicker, wide for headroom
+XMPN   UPN    PBL    VDD    VDD  sg13_lv_pmos w=840u l=4u   ng=84 as=146.2p ad=142.8p ps=889.2u pd=868.6u $ 102 uA, long for flicker, wide for headroom
 XMQP   OUTP   PCL    UPP    VDD  sg13_lv_pmos w=760u l=0.5u ng=76 as=132.6p ad=129.2p ps=806.5u pd=785.8u $ weak inversion
 XMQN   OUTN   PCL    UPN    VDD  sg13_lv_pmos w=760u l=0.5u ng=76 as=132.6p ad=129.2p ps=806.5u pd=785.8u $ weak inversion
 
@@ -60,12 +60,12 @@ XMQN   OUTN   PCL    UPN    VDD  sg13_lv_pmos w=760u l=0.5u ng=76 as=132.6p ad=1
 * ----------------------------------------------------------------------------
 * Each NMOS cascode gate is driven by a PMOS-input amplifier that holds its
 * folding node at VBNC. The sensing device drains into the output side.
-XBTP   BTP    VBP    VDD    VDD  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p   ad=3.4p   ps=41.36u pd=20.68u $ 8 uA
+XBTP   BTP    VBP    VDD    VDD  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p   ad=3.4p   ps=41.36u pd=20.68u $ 9 uA
 XBAP   GBP    FOLDP  BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ senses FOLDP, area for flicker
 XBRP   BDP    VBNC  BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ reference side
 XBDP   BDP    BDP    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror diode, low gm
 XBMP   GBP    BDP    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output, low gm
-XBTN   BTN    VBP    VDD    VDD  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p   ad=3.4p   ps=41.36u pd=20.68u $ 8 uA
+XBTN   BTN    VBP    VDD    VDD  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p   ad=3.4p   ps=41.36u pd=20.68u $ 9 uA
 XBAN   GBN    FOLDN  BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ senses FOLDN, area for flicker
 XBRN   BDN    VBNC  BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ reference side
 XBDN   BDN    BDN    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror diode, low gm

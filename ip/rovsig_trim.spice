@@ -3,9 +3,9 @@
 * ============================================================================
 .subckt rovsig_trim VDD VSS VBP T5 T4 T3 T2 T1 T0 FOLDP FOLDN
 
-* A unit is an 8u/6.5u PMOS finger at VBP, about 0.48 uA, so one code step
-* moves two units from one folding node to the other, 0.96 uA against the
-* input pair's 1.4 mS. Bit k is one device of 2^k unit fingers. The kit's
+* A unit is an 8u/6.5u PMOS finger at VBP, about 0.64 uA at tt, so one code
+* step moves 1.28 uA from one folding node to the other, against the input
+* pair's 1.8 mS. Bit k is one device of 2^k unit fingers. The kit's
 * mismatch model scales with gate area, so its spread is that of 2^k
 * separate units.
 
