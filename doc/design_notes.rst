@@ -759,3 +759,24 @@ cycles later, with v1's common mode 14 mV lower at release, it gave
 both cases, because releasing the second case two cycles earlier, with its
 common mode still moving, raised its error to 0.167 %. The deck takes
 about 4.5 CPU-minutes a corner, against 2 before.
+
+1.35 Output common mode at the cold crossing
+--------------------------------------------
+
+At ss with 1.32 V, -40 C and wcs passives the start-up bench failed both
+ramps: the first integrator's output common mode settled 20.6 mV above
+VOCM, just outside its 20 mV window (``signoff sim`` of startup at the
+four crossings of note 1.27, on the netlists of commit 69d335e). At the
+four corners of that CI run it ended between -0.4 mV (ss_hot) and
++13.4 mV (ss_cold) after the fast ramp. The sinks' mismatch to the
+sources and the tail had grown with the currents of note 1.30, and the
+CMFB corrects it through XMTC, so the shift of CMC is that error over
+XMTC's gm. The CMFB now steers two thirds of the tail (XMTC 24 fingers
+against XMT 12, from 18 and 18), and the sinks have 46 fingers, which
+centres the error. With both changes the common mode ended between
+-6.3 mV (ss_hot) and +9.9 mV (the crossing) after the fast ramp, and
+every start-up run at the four corners and the four crossings settled
+(``signoff sim`` of startup). The tail split alone left 15.3 mV at the
+crossing and the slow ramp there still failed. At ss_hot the swing gain
+rose from 65.8 to 66.6 dB and the common-mode margin from 95.0 to 96.6 deg
+(``signoff sim`` of ota1).

@@ -261,22 +261,25 @@ is drawn.
 ==========
 
 The table below gives the CPU time of the runs that one sign-off makes,
-from the CI run of commit dee8940 (``bash .ci/run`` in a fresh clone with
-an empty HOME and 8 cores). That run took 58 minutes (3498 s) and 371
+from the CI run of commit 69d335e (``bash .ci/run`` in a fresh clone with
+an empty HOME and 8 cores). That run took 61 minutes (3683 s) and 398
 CPU-minutes, the user and system time that ``/usr/bin/time`` gave for the
 whole of ``.ci/run``. The figure of each bench adds the CPU time that
 ``ps`` showed for each of its ngspice processes, sampled every 20 s, so
-each run is read up to 20 s short and the table sums to 355 CPU-minutes;
+each run is read up to 20 s short and the table sums to 384 CPU-minutes;
 the rest is the Python tests, the benches' own scripts and the runs that
 ended between samples. The mismatch rows run their 20 samples at tt only,
 and the planted fault reruns the start-up bench at the four corners. CI
 aims at 30 minutes and 180 CPU-minutes, which this run misses: the twelve
-loop runs alone take 258 CPU-minutes, and on 2 cores the run would take
-about three hours, over CI's 120-minute limit. The attempts to shorten the
-loop runs are in design notes 1.10 and 1.18, and the trim decks' single
-DC sweep in note 1.21. Earlier CI runs took 73 minutes and 514
-CPU-minutes (commit 004980e) and 71 minutes and 477 CPU-minutes (commit
-1b9151e).
+loop runs alone take 266 CPU-minutes, and on 2 cores the run would take
+over three hours, beyond CI's 120-minute limit. The settle deck doubled
+with its swing-edge case (note 1.34). The attempts to shorten the loop
+runs are in design notes 1.10 and 1.18, and the trim decks' single DC
+sweep in note 1.21. Earlier CI runs took 58 minutes and 371 CPU-minutes
+(commit dee8940), 73 minutes and 514 CPU-minutes (commit 004980e) and 71
+minutes and 477 CPU-minutes (commit 1b9151e), and a clean-clone run of
+commit 4a96541 at the review of the corners landing took 67 minutes and
+424 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -288,40 +291,40 @@ CPU-minutes (commit 004980e) and 71 minutes and 477 CPU-minutes (commit
      - CPU-min
    * - loop
      - 12
-     - 21.5
-     - 258.4
+     - 22.2
+     - 266.2
    * - trim
      - 4 + 20 samples
-     - 0.98
-     - 23.5
+     - 1.07
+     - 25.6
    * - trim_drift
      - 20 samples
-     - 1.05
-     - 21.0
-   * - startup
-     - 4
-     - 2.91
-     - 11.6
-   * - startup, fault dead_startup
-     - 4
-     - 3.26
-     - 13.1
-   * - ota1
-     - 4
-     - 1.88
-     - 7.5
-   * - ota2
-     - 4
-     - 1.59
-     - 6.4
-   * - noise
-     - 4
-     - 1.55
-     - 6.2
+     - 1.31
+     - 26.1
    * - settle
      - 4
-     - 1.55
-     - 6.2
+     - 4.41
+     - 17.6
+   * - startup
+     - 4
+     - 3.34
+     - 13.4
+   * - startup, fault dead_startup
+     - 4
+     - 3.07
+     - 12.3
+   * - ota1
+     - 4
+     - 1.98
+     - 7.9
+   * - ota2
+     - 4
+     - 1.74
+     - 7.0
+   * - noise
+     - 4
+     - 1.64
+     - 6.6
    * - quantizer
      - 4
      - 0.33
@@ -329,4 +332,4 @@ CPU-minutes (commit 004980e) and 71 minutes and 477 CPU-minutes (commit
    * - Total of the benches
      -
      -
-     - 355.2
+     - 383.9

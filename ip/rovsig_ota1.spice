@@ -25,13 +25,13 @@ XLC    PCL    PCL    VDD    VDD  sg13_lv_pmos w=10u  l=0.5u ng=1  as=3.4p   ad=3
 * Input pair
 * ----------------------------------------------------------------------------
 * INP drains into FOLDN, so a positive input lowers OUTN and
-* OUTP - OUTN = +A (INP - INN). The common-mode feedback steers half the
-* tail. Its capacitors hold OUT - CMC at VOCM - VBP, so the output common
-* mode moves by the shift of CMC that the sinks' mismatch to the sources
-* needs. The sinks' finger count keeps that shift small at ss_hot, where
-* the output stack has the least room.
-XMT    TAIL   VBP    VDD    VDD  sg13_lv_pmos w=180u l=1u   ng=18 as=34p    ad=30.6p  ps=206.8u pd=186.1u $ 79 uA fixed
-XMTC   TAIL   CMC    VDD    VDD  sg13_lv_pmos w=180u l=1u   ng=18 as=34p    ad=30.6p  ps=206.8u pd=186.1u $ 79 uA with CMC at VBP
+* OUTP - OUTN = +A (INP - INN). The common-mode feedback steers two thirds
+* of the tail. Its capacitors hold OUT - CMC at VOCM - VBP, so the output
+* common mode moves by the shift of CMC that the sinks' mismatch to the
+* sources needs. The sinks' finger count centres that shift between the
+* cold corners and ss_hot.
+XMT    TAIL   VBP    VDD    VDD  sg13_lv_pmos w=120u l=1u   ng=12 as=23.8p  ad=20.4p  ps=144.8u pd=124.1u $ 53 uA fixed
+XMTC   TAIL   CMC    VDD    VDD  sg13_lv_pmos w=240u l=1u   ng=24 as=44.2p  ad=40.8p  ps=268.8u pd=248.2u $ 106 uA, CMC at VBP
 XM1    FOLDN  INP    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163.2p ps=1017u pd=976.3u $ 1150 um2 for flicker, weak inversion
 XM2    FOLDP  INN    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163.2p ps=1017u pd=976.3u $ 1150 um2 for flicker, weak inversion
 
@@ -39,11 +39,11 @@ XM2    FOLDP  INN    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163
 * Folding sinks
 * ----------------------------------------------------------------------------
 * Each sink carries half the tail, the cascode branch and half of the trim
-* (75, 102 and 20 uA at tt). The sources carry more than half the tail, so a fully steered pair
+* (80, 102 and 20 uA at tt). The sources carry more than half the tail, so a fully steered pair
 * never cuts a cascode off and both outputs slew at half the tail, which
 * keeps the output common mode still while v1 slews.
-XMSP   FOLDP  NBL    VSS    VSS  sg13_lv_nmos w=450u l=8u   ng=45 as=78.2p  ad=78.2p  ps=475.6u pd=475.6u $ 197 uA, long, low gm against the pair
-XMSN   FOLDN  NBL    VSS    VSS  sg13_lv_nmos w=450u l=8u   ng=45 as=78.2p  ad=78.2p  ps=475.6u pd=475.6u $ 197 uA, long, low gm against the pair
+XMSP   FOLDP  NBL    VSS    VSS  sg13_lv_nmos w=460u l=8u   ng=46 as=81.6p  ad=78.2p  ps=496.3u pd=475.6u $ 201 uA, long, low gm against the pair
+XMSN   FOLDN  NBL    VSS    VSS  sg13_lv_nmos w=460u l=8u   ng=46 as=81.6p  ad=78.2p  ps=496.3u pd=475.6u $ 201 uA, long, low gm against the pair
 
 * ----------------------------------------------------------------------------
 * Cascodes
