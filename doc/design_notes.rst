@@ -780,3 +780,56 @@ every start-up run at the four corners and the four crossings settled
 crossing and the slow ramp there still failed. At ss_hot the swing gain
 rose from 65.8 to 66.6 dB and the common-mode margin from 95.0 to 96.6 deg
 (``signoff sim`` of ota1).
+
+1.36 Crossings of the ready-to-draw integrator
+----------------------------------------------
+
+The shortest benches of the blocks that changed ran once outside CI at the
+four crossings of note 1.27, with ``signoff sim`` on a scratch copy whose
+limits file had the four corners added (the locked file is not changed).
+The netlists are those of commit 660ab60, but for 0.4 um more source
+perimeter on XMTC in the copy. Every row was met:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 20
+
+   * - Bench (worst figure)
+     - ss, 1.32 V, -40 C, wcs
+     - ff, 1.08 V, 85 C, bcs
+     - ss, 1.08 V, -40 C, bcs
+     - ff, 1.32 V, 85 C, wcs
+   * - ota1, gain at 0.21 V
+     - 74.8 dB
+     - 64.3 dB
+     - 71.8 dB
+     - 72.8 dB
+   * - ota1, phase margin
+     - 84.1 deg
+     - 80.9 deg
+     - 83.4 deg
+     - 82.7 deg
+   * - settle, worse case
+     - 0.0026 %
+     - 0.0011 %
+     - 0.0004 %
+     - 0.0009 %
+   * - noise
+     - 9.65 uVrms
+     - 12.81 uVrms
+     - 10.38 uVrms
+     - 11.83 uVrms
+   * - trim, range
+     - 18.1 mV
+     - 24.2 mV
+     - 17.7 mV
+     - 23.7 mV
+   * - startup, slower ramp
+     - 4.06 us
+     - 4.45 us
+     - 4.06 us
+     - 3.67 us
+
+Two settle runs first stopped on the 30-minute limit of signoff, because
+they were run at the lowest priority beside a CI run, and were run again
+alone. The quantizer and ota2 did not change and were not rerun.

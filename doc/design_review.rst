@@ -261,25 +261,32 @@ is drawn.
 ==========
 
 The table below gives the CPU time of the runs that one sign-off makes,
-from the CI run of commit 69d335e (``bash .ci/run`` in a fresh clone with
-an empty HOME and 8 cores). That run took 61 minutes (3683 s) and 398
+from the CI run of commit 660ab60 (``bash .ci/run`` in a fresh clone with
+an empty HOME and 8 cores). That run took 89 minutes (5333 s) and 446
 CPU-minutes, the user and system time that ``/usr/bin/time`` gave for the
 whole of ``.ci/run``. The figure of each bench adds the CPU time that
 ``ps`` showed for each of its ngspice processes, sampled every 20 s, so
-each run is read up to 20 s short and the table sums to 384 CPU-minutes;
+each run is read up to 20 s short and the table sums to 430 CPU-minutes;
 the rest is the Python tests, the benches' own scripts and the runs that
 ended between samples. The mismatch rows run their 20 samples at tt only,
-and the planted fault reruns the start-up bench at the four corners. CI
-aims at 30 minutes and 180 CPU-minutes, which this run misses: the twelve
-loop runs alone take 266 CPU-minutes, and on 2 cores the run would take
-over three hours, beyond CI's 120-minute limit. The settle deck doubled
-with its swing-edge case (note 1.34). The attempts to shorten the loop
-runs are in design notes 1.10 and 1.18, and the trim decks' single DC
-sweep in note 1.21. Earlier CI runs took 58 minutes and 371 CPU-minutes
-(commit dee8940), 73 minutes and 514 CPU-minutes (commit 004980e) and 71
-minutes and 477 CPU-minutes (commit 1b9151e), and a clean-clone run of
-commit 4a96541 at the review of the corners landing took 67 minutes and
-424 CPU-minutes.
+and the planted fault reruns the start-up bench at the four corners. The
+loop run at ss_hot and 0.38 FS took 48 CPU-minutes against 22 to 25 for
+the others, and it alone ran for the last 20 minutes before the fault
+runs, which sets most of the wall time. The crossing runs of design note
+1.36 shared the cores with this run for part of its time, so its wall
+time is not a clean figure. The run of commit 69d335e, with the tail
+split 18 to 18 and 45 sink fingers and the cores to itself, took 61
+minutes (3683 s) and 398 CPU-minutes, with every loop run between 21 and
+24 CPU-minutes. CI aims at 30 minutes and 180 CPU-minutes, which both
+runs miss: the twelve loop runs alone take 266 to 303 CPU-minutes, and on
+2 cores a run would take over three hours, beyond CI's 120-minute limit.
+The settle deck doubled with its swing-edge case (note 1.34). The attempts
+to shorten the loop runs are in design notes 1.10 and 1.18, and the trim
+decks' single DC sweep in note 1.21. Earlier CI runs took 58 minutes and
+371 CPU-minutes (commit dee8940), 73 minutes and 514 CPU-minutes (commit
+004980e) and 71 minutes and 477 CPU-minutes (commit 1b9151e), and a
+clean-clone run of commit 4a96541 at the review of the corners landing
+took 67 minutes and 424 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -291,45 +298,45 @@ commit 4a96541 at the review of the corners landing took 67 minutes and
      - CPU-min
    * - loop
      - 12
-     - 22.2
-     - 266.2
+     - 25.3
+     - 303.2
    * - trim
      - 4 + 20 samples
-     - 1.07
-     - 25.6
+     - 1.21
+     - 29.0
    * - trim_drift
      - 20 samples
-     - 1.31
-     - 26.1
+     - 1.13
+     - 22.7
    * - settle
      - 4
-     - 4.41
-     - 17.6
+     - 4.56
+     - 18.2
    * - startup
      - 4
-     - 3.34
-     - 13.4
+     - 4.10
+     - 16.4
    * - startup, fault dead_startup
      - 4
-     - 3.07
-     - 12.3
+     - 3.76
+     - 15.0
    * - ota1
      - 4
-     - 1.98
-     - 7.9
+     - 2.17
+     - 8.7
    * - ota2
      - 4
-     - 1.74
-     - 7.0
+     - 1.88
+     - 7.5
    * - noise
      - 4
-     - 1.64
-     - 6.6
+     - 1.84
+     - 7.4
    * - quantizer
      - 4
-     - 0.33
-     - 1.3
+     - 0.52
+     - 2.1
    * - Total of the benches
      -
      -
-     - 383.9
+     - 430.3

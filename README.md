@@ -65,7 +65,7 @@ and CMC2 are left open in use.
 
 ## 3. Results
 
-The figures below come from the sign-off run of CI on commit 69d335e
+The figures below come from the sign-off run of CI on commit 660ab60
 (`bash .ci/run` in a fresh clone with an empty HOME, `signoff run
 signoff/rovsig.toml`, 2026-12-24), on the schematics with junction areas
 and wire loads estimated from a floor plan of the drawn core. Worst is
@@ -76,39 +76,46 @@ which are not built yet. Offsets are input-referred.
 
 | Row | Limit | Figure (worst) | Status |
 |---|---|---|---|
-| loop_typical, error at tt (-0.43, 0.07 and 0.38 FS) | 0.3 % FS | 0.059 % FS (0.07 FS) | met |
-| loop, error at every corner | 0.3 % FS | 0.069 % FS (ff_hot, 0.38 FS), 12 of 12 runs | met |
-| power at tt | 0.8 mW | 0.692 mW | met |
-| ota1_gain | 60 dB | 71.3 dB (ss_hot) | met |
-| ota1_gain_swing, 0.21 V a side (own row) | 60 dB | 65.8 dB (ss_hot) | met |
-| ota1_phase_margin | 60 deg | 81.8 deg (ff_hot) | met |
-| ota1_cm_phase_margin | 45 deg | 92.3 deg (ss_cold) | met |
+| loop_typical, error at tt (-0.43, 0.07 and 0.38 FS) | 0.3 % FS | 0.056 % FS (0.07 FS) | met |
+| loop, error at every corner | 0.3 % FS | 0.072 % FS (ff_hot, 0.07 FS), 12 of 12 runs | met |
+| power at tt | 0.8 mW | 0.702 mW | met |
+| ota1_gain | 60 dB | 71.6 dB (ss_hot) | met |
+| ota1_gain_swing, 0.21 V a side (own row) | 60 dB | 66.6 dB (ss_hot) | met |
+| ota1_phase_margin | 60 deg | 81.5 deg (ff_hot) | met |
+| ota1_cm_phase_margin | 45 deg | 87.7 deg (ss_cold) | met |
 | ota2_phase_margin | 60 deg | 75.4 deg (ss_cold) | met |
 | ota2_cm_phase_margin | 45 deg | 69.7 deg (ss_hot) | met |
-| settling, worse of the two steps | 0.1 % | 0.0062 % (ss_cold) | met |
-| settling_margin, the same figure (own row) | 0.03 % | 0.0062 % (ss_cold) | met |
-| settle_step, smaller of the two steps (own row) | 0.2 V | 0.226 V (ss_hot) | met |
-| noise (estimate from .noise plus kT/C) | 15 uVrms | 12.8 uVrms (ff_hot) | met |
-| offset_trimmed, after trim, 20 samples at tt | 0.5 mV | 0.326 mV | met |
-| offset_sigma, before trim, 20 samples | reported | 0.184 mV | reported |
-| trim_range | 15 mV | 18.2 mV (ss_cold) | met |
-| offset_drift (stretch), after trim, 20 samples | 1.5 mV | 0.384 mV | stretch, met |
-| startup, both ramps | 10 us | 5.62 us (ss_cold) | met |
+| settling, worse of the two steps | 0.1 % | 0.0044 % (ss_cold) | met |
+| settling_margin, the same figure (own row) | 0.03 % | 0.0044 % (ss_cold) | met |
+| settle_step, smaller of the two steps (own row) | 0.2 V | 0.226 V (tt) | met |
+| noise (estimate from .noise plus kT/C) | 15 uVrms | 12.7 uVrms (ff_hot) | met |
+| offset_trimmed, after trim, 20 samples at tt | 0.5 mV | 0.314 mV | met |
+| offset_sigma, before trim, 20 samples | reported | 0.182 mV | reported |
+| trim_range | 15 mV | 17.4 mV (ss_cold) | met |
+| offset_drift (stretch), after trim, 20 samples | 1.5 mV | 0.351 mV | stretch, met |
+| startup, both ramps | 10 us | 4.84 us (ss_hot) | met |
 | quantizer_decision (own row) | 20 ns | 4.26 ns (ss_cold) | met |
 | clock gaps, lead and phase-2 width (own rows) | 2 to 6 ns, 1 to 3 ns, 182 ns | 2.62 to 4.98 ns, 1.41 to 2.58 ns, 187.7 ns | met |
 
 The settle deck measures two steps, one from v1 = 0 and one that ends at
 the largest v1 of a -0.43 FS loop run (-0.38 V), and fails if v1 still
 moves by 0.01 % of the step between 600 ns and 1 us. At ss_cold they gave
-0.0062 % and 0.0049 %. The planted fault `dead_startup` was caught by the
+0.0044 % and 0.0031 %. The planted fault `dead_startup` was caught by the
 startup row (1000 us at tt). The settle deck finds its operating point at
 ss_cold only through the transient operating point, which signoff notes
 (design notes, note 1.23).
 The model rows (sndr, model_agreement), the decimator's bench and flow
 rows and the layout are not built yet. `signoff/pending` lists them with
-every open row and its reason. The run took 61 minutes (3683 s) and 398
+every open row and its reason. The run took 89 minutes (5333 s) and 446
 CPU-minutes on 8 cores, against the 30 minutes and 180 CPU-minutes aimed
-at; the twelve loop runs took 266 of those CPU-minutes.
+at; the twelve loop runs took 303 of those CPU-minutes, 48 of them the
+run at ss_hot and 0.38 FS. The run shared the cores with the crossing runs
+of note 1.36 for part of its time.
+
+The four crossings of supply, temperature and passives were run once
+outside CI on the netlists of commit 660ab60. Every shortest bench of a
+changed block met its rows there (design notes, notes 1.35 and 1.36).
+
 
 ## 4. Sign-off
 
