@@ -652,8 +652,9 @@ common mode was still 8 mV high and v1 0.22 mV off its final value.
 The sources of ota1 now carry more than half the tail and the sinks half
 the tail, the sources and half the trim. A fully steered pair then leaves
 each cascode on, and both outputs slew at half the tail. In the same
-probe on the final netlists the folding nodes stay within 40 mV and the
-common mode within 4 mV of its final value through the step.
+probe on the first version with balanced slewing (note 1.29) the folding
+nodes stayed within 40 mV and the common mode within 5 mV of its final
+value through the step.
 
 1.29 Sources in triode after the first current change
 -----------------------------------------------------

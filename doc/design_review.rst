@@ -215,8 +215,8 @@ is drawn.
        is still 8 mV off at 180 ns.
      - serious
      - The sources carry more than half the tail, so both outputs slew at
-       half the tail and no cascode turns off. The tail is 144 uA and the
-       load 3.6 pF for the linear settling (notes 1.28 to 1.30).
+       half the tail and no cascode turns off. The tail is 159 uA at tt and the
+       load 3.6 pF for the linear settling (notes 1.28 to 1.30 and 1.35).
      - ``settling`` at every corner, and the project's own row
        ``settling_margin`` (0.03 %), both on the schematic with the
        estimated loads of note 1.32.

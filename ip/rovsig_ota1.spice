@@ -12,8 +12,9 @@
 * at 4 uA the sinks' gate lagged VBP by microseconds at power-up and the
 * boosters held the NMOS cascodes off until the sinks caught up. Every
 * branch current is taken from NBL, so the sources track the sinks and the
-* tail over the corners. The PMOS cascode gate sits one strongly inverted
-* cascode finger below VDD, which leaves about 0.17 V across the sources.
+* tail over the corners, and VBN reaches no device here. The PMOS cascode
+* gate sits one strongly inverted cascode finger below VDD, which leaves
+* about 0.17 V across the sources.
 XLP    NBL    VBP    VDD    VDD  sg13_lv_pmos w=40u  l=1u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 18 uA, four reference-diode fingers
 XLN    NBL    NBL    VSS    VSS  sg13_lv_nmos w=40u  l=8u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ four sink fingers
 XLM    PBL    NBL    VSS    VSS  sg13_lv_nmos w=40u  l=8u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 20 uA, four sink fingers
@@ -39,21 +40,21 @@ XM2    FOLDP  INN    TAIL   VDD  sg13_lv_pmos w=960u l=1.2u ng=48 as=170p ad=163
 * Folding sinks
 * ----------------------------------------------------------------------------
 * Each sink carries half the tail, the cascode branch and half of the trim
-* (80, 102 and 20 uA at tt). The sources carry more than half the tail, so a fully steered pair
-* never cuts a cascode off and both outputs slew at half the tail, which
-* keeps the output common mode still while v1 slews.
+* (80, 102 and 20 uA at tt). The sources carry more than half the tail, so
+* a fully steered pair never cuts a cascode off and both outputs slew at
+* half the tail, which keeps the output common mode still while v1 slews.
 XMSP   FOLDP  NBL    VSS    VSS  sg13_lv_nmos w=460u l=8u   ng=46 as=81.6p  ad=78.2p  ps=496.3u pd=475.6u $ 201 uA, long, low gm against the pair
 XMSN   FOLDN  NBL    VSS    VSS  sg13_lv_nmos w=460u l=8u   ng=46 as=81.6p  ad=78.2p  ps=496.3u pd=475.6u $ 201 uA, long, low gm against the pair
 
 * ----------------------------------------------------------------------------
 * Cascodes
 * ----------------------------------------------------------------------------
-XMNP   OUTP   GBP    FOLDP  VSS  sg13_lv_nmos w=180u l=0.5u ng=36 as=32.3p  ad=30.6p  ps=202.9u pd=192.2u $ boosted, weak inversion for headroom
-XMNN   OUTN   GBN    FOLDN  VSS  sg13_lv_nmos w=180u l=0.5u ng=36 as=32.3p  ad=30.6p  ps=202.9u pd=192.2u $ boosted, weak inversion for headroom
+XMNP   OUTP   GBP    FOLDP  VSS  sg13_lv_nmos w=180u l=0.5u ng=36 as=32.3p  ad=30.6p  ps=202.9u pd=192.2u $ boosted, near weak inversion for headroom
+XMNN   OUTN   GBN    FOLDN  VSS  sg13_lv_nmos w=180u l=0.5u ng=36 as=32.3p  ad=30.6p  ps=202.9u pd=192.2u $ boosted, near weak inversion for headroom
 XMPP   UPP    PBL    VDD    VDD  sg13_lv_pmos w=840u l=4u   ng=84 as=146.2p ad=142.8p ps=889.2u pd=868.6u $ 102 uA, long for flicker, wide for headroom
 XMPN   UPN    PBL    VDD    VDD  sg13_lv_pmos w=840u l=4u   ng=84 as=146.2p ad=142.8p ps=889.2u pd=868.6u $ 102 uA, long for flicker, wide for headroom
-XMQP   OUTP   PCL    UPP    VDD  sg13_lv_pmos w=760u l=0.5u ng=76 as=132.6p ad=129.2p ps=806.5u pd=785.8u $ weak inversion
-XMQN   OUTN   PCL    UPN    VDD  sg13_lv_pmos w=760u l=0.5u ng=76 as=132.6p ad=129.2p ps=806.5u pd=785.8u $ weak inversion
+XMQP   OUTP   PCL    UPP    VDD  sg13_lv_pmos w=760u l=0.5u ng=76 as=132.6p ad=129.2p ps=806.5u pd=785.8u $ weak inversion, 0.13 uA/um, leaves the sources their 0.17 V
+XMQN   OUTN   PCL    UPN    VDD  sg13_lv_pmos w=760u l=0.5u ng=76 as=132.6p ad=129.2p ps=806.5u pd=785.8u $ weak inversion, 0.13 uA/um, leaves the sources their 0.17 V
 
 * ----------------------------------------------------------------------------
 * Cascode boosters
@@ -62,12 +63,12 @@ XMQN   OUTN   PCL    UPN    VDD  sg13_lv_pmos w=760u l=0.5u ng=76 as=132.6p ad=1
 * folding node at VBNC. The sensing device drains into the output side.
 XBTP   BTP    VBP    VDD    VDD  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p   ad=3.4p   ps=41.36u pd=20.68u $ 9 uA
 XBAP   GBP    FOLDP  BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ senses FOLDP, area for flicker
-XBRP   BDP    VBNC  BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ reference side
+XBRP   BDP    VBNC   BTP    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ reference side
 XBDP   BDP    BDP    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror diode, low gm
 XBMP   GBP    BDP    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output, low gm
 XBTN   BTN    VBP    VDD    VDD  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p   ad=3.4p   ps=41.36u pd=20.68u $ 9 uA
 XBAN   GBN    FOLDN  BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ senses FOLDN, area for flicker
-XBRN   BDN    VBNC  BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ reference side
+XBRN   BDN    VBNC   BTN    VDD  sg13_lv_pmos w=16u  l=2u   ng=2  as=5.44p  ad=2.72p  ps=33.36u pd=16.68u $ reference side
 XBDN   BDN    BDN    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror diode, low gm
 XBMN   GBN    BDN    VSS    VSS  sg13_lv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output, low gm
 

@@ -12,12 +12,12 @@
 * ----------------------------------------------------------------------------
 * Unit sources
 * ----------------------------------------------------------------------------
-XU5    D5     VBP    VDD    VDD  sg13_lv_pmos w=256u l=6.5u ng=32 as=46.24p ad=43.52p ps=283.6u pd=266.9u $ 32 units, 52 um2 each for 2 % sigma
-XU4    D4     VBP    VDD    VDD  sg13_lv_pmos w=128u l=6.5u ng=16 as=24.48p ad=21.76p ps=150.1u pd=133.4u $ 16 units, 52 um2 each for 2 % sigma
-XU3    D3     VBP    VDD    VDD  sg13_lv_pmos w=64u l=6.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u $ 8 units, 52 um2 each for 2 % sigma
-XU2    D2     VBP    VDD    VDD  sg13_lv_pmos w=32u l=6.5u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 4 units, 52 um2 each for 2 % sigma
-XU1    D1     VBP    VDD    VDD  sg13_lv_pmos w=16u l=6.5u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ 2 units, 52 um2 each for 2 % sigma
-XU0    D0     VBP    VDD    VDD  sg13_lv_pmos w=8u l=6.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 unit, 52 um2 each for 2 % sigma
+XU5    D5     VBP    VDD    VDD  sg13_lv_pmos w=256u l=6.5u ng=32 as=46.24p ad=43.52p ps=283.6u pd=266.9u $ 32 units, 52 um2 each, under 2 % sigma
+XU4    D4     VBP    VDD    VDD  sg13_lv_pmos w=128u l=6.5u ng=16 as=24.48p ad=21.76p ps=150.1u pd=133.4u $ 16 units, 52 um2 each, under 2 % sigma
+XU3    D3     VBP    VDD    VDD  sg13_lv_pmos w=64u l=6.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u $ 8 units, 52 um2 each, under 2 % sigma
+XU2    D2     VBP    VDD    VDD  sg13_lv_pmos w=32u l=6.5u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 4 units, 52 um2 each, under 2 % sigma
+XU1    D1     VBP    VDD    VDD  sg13_lv_pmos w=16u l=6.5u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ 2 units, 52 um2 each, under 2 % sigma
+XU0    D0     VBP    VDD    VDD  sg13_lv_pmos w=8u l=6.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 unit, 52 um2 each, under 2 % sigma
 
 * ----------------------------------------------------------------------------
 * Steering

@@ -33,7 +33,7 @@ The table below lists each block and its file.
 | Block | File | Contents |
 |---|---|---|
 | rovsig_bias | `ip/rovsig_bias.spice` | Beta-multiplier reference with rppd resistor and start-up, cascode biases, VCMI, VOCM and a PTAT folding-node reference |
-| rovsig_ota1 | `ip/rovsig_ota1.spice` | Fully differential folded cascode, 960u/1.2u PMOS input pair on a 144 uA tail, long sinks and sources with the sources above half the tail, boosted NMOS cascodes, switched-capacitor CMFB on the tail, 3.6 pF differential load in units facing both ways |
+| rovsig_ota1 | `ip/rovsig_ota1.spice` | Fully differential folded cascode, 960u/1.2u PMOS input pair on a 159 uA tail (tt), two thirds of it steered by the CMFB, long sinks and sources with the sources above half the tail, boosted NMOS cascodes, switched-capacitor CMFB on the tail, 3.6 pF differential load in units facing both ways |
 | rovsig_integ1 | `ip/rovsig_integ1.spice` | Transmission gates, Cs1 = 10 and Ci1 = 40 units a side, reset switches, ota1 |
 | rovsig_ota2 | `ip/rovsig_ota2.spice` | The same topology, smaller, with the CMFB on its sinks |
 | rovsig_integ2 | `ip/rovsig_integ2.spice` | Cs2 = 4, Cd2 = 2 and Ci2 = 8 units a side, reset switches, ota2 |
