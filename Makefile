@@ -8,10 +8,13 @@ BENCH   ?= loop
 BUILD   := build
 
 RTL     := rtl/rovsig_sinc3.sv
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     := $(BUILD)/gds/rovsig_integ1.gds
+MERGED  := $(BUILD)/merged/rovsig_integ1.spice
 
-.PHONY: all rtl test signoff check sim loop-tt pending clean
+.PHONY: all rtl layout extract layout-png test signoff check sim loop-tt pending clean
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -25,13 +28,40 @@ $(BUILD)/rtl/rovsig_sinc3.json: $(RTL)
 	  > $(BUILD)/rtl/yosys.log
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Magic writes the GDS from the script alone, and a Tcl error stops it with
+# no file. signoff extracts and matches the drawn core, and its parallel
+# fingers are merged into the netlist that the benches simulate.
+layout: $(GDS)
+
+$(GDS): layout/rovsig_integ1.tcl
+	rm -rf $(BUILD)/gds && mkdir -p $(BUILD)/gds
+	cd $(BUILD)/gds && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/rovsig_integ1.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q "^Error" $(BUILD)/gds/magic.log || [ ! -s $@ ]; then \
+	  cat $(BUILD)/gds/magic.log; echo "layout: Magic did not write $@"; rm -f $@; exit 1; fi
+
+extract: $(MERGED)
+
+$(MERGED): $(GDS) ip/rovsig_integ1.spice ip/rovsig_ota1.spice scripts/merge_fingers.py
+	signoff extract signoff/rovsig_integ1.toml rovsig_integ1 -D merged=
+	mkdir -p $(BUILD)/merged
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/rovsig_integ1.spice $@
+
+layout-png: $(GDS)
+	$$PYTHON_EXE scripts/layout_png.py $(GDS) doc/figures/rovsig_integ1_layout.png
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
+	$(PYTHON) scripts/extracted_caps.py $(MERGED)
 	cat signoff/pending
+	signoff run signoff/rovsig_integ1.toml
 	signoff run $(CONFIG)
 
 check: rtl test signoff
@@ -39,7 +69,7 @@ check: rtl test signoff
 # ------------------------------------------------------------------------------
 # Design runs
 # ------------------------------------------------------------------------------
-sim:
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 loop-tt:

@@ -88,23 +88,32 @@ def _any(device):
     return True
 
 
+def _dummy(device):
+    return device.mos and len(device.ends) == 1
+
+
+def _live(test):
+    return lambda device: not _dummy(device) and test(device)
+
+
 RULES = (
     # group         block    devices
-    ("input_pair",  "xint1", _pair),         # gate on a summing node
-    ("sinks",       "xint1", _sink),         # quiet gate, from a folding node to VSS
-    ("sources",     "xint1", _source),       # quiet-gated PMOS from VDD feeding the pair or a cascode
-    ("cmfb",        "xint1", _cmfb),         # gate on CMC1
-    ("cascodes",    "xint1", _cascode),      # quiet gate, drain or source on an output
-    ("boosters",    "xint1", _booster),      # stage that senses a folding node
-    ("switches",    "xint1", _switch),       # gate on a clock or reset line
-    ("capacitors",  "xint1", _capacitor),    # cap_cmim
+    ("input_pair",  "xint1", _live(_pair)),         # gate on a summing node
+    ("sinks",       "xint1", _live(_sink)),         # quiet gate, from a folding node to VSS
+    ("sources",     "xint1", _live(_source)),       # quiet-gated PMOS from VDD feeding the pair or a cascode
+    ("cmfb",        "xint1", _live(_cmfb)),         # gate on CMC1
+    ("cascodes",    "xint1", _live(_cascode)),      # quiet gate, drain or source on an output
+    ("boosters",    "xint1", _live(_booster)),      # stage that senses a folding node
+    ("switches",    "xint1", _live(_switch)),       # gate on a clock or reset line
+    ("capacitors",  "xint1", _capacitor),           # cap_cmim
+    ("dummies",     "xint1", _dummy),               # drain and source on one net, silent
     ("trim",        "xtrim", _any),
     ("bias",        "xbias", _any),
-    ("bias",        "xint1", _local_bias),   # quiet stage between the rails
+    ("bias",        "xint1", _live(_local_bias)),   # quiet stage between the rails
     ("stage2",      "xint2", _any),
     ("quantizer",   "xq",    _any),
     ("clocks",      "xclk",  _any),
-    ("bench",       "",      _resistor),     # the fixture's source resistors
+    ("bench",       "",      _resistor),            # the fixture's source resistors
 )
 GROUPS = tuple(dict.fromkeys(group for group, _, _ in RULES))
 

@@ -20,7 +20,6 @@
 .include ../ip/rovsig_bias.spice
 .include ../ip/rovsig_trim.spice
 .include ../ip/rovsig_clocks.spice
-.include ../ip/rovsig_ota1.spice
 .include ../ip/rovsig_integ1.spice
 .include ../ip/rovsig_ota2.spice
 .include ../ip/rovsig_integ2.spice
@@ -68,8 +67,8 @@ XBIAS  VDD VSS VBP VBPC VBN VBNC VCMI VOCM rovsig_bias
 XTRIM  VDD VSS VBP T5 T4 T3 T2 T1 T0 FOLDP FOLDN rovsig_trim
 XCLK   VDD VSS CLK RESET_N D P1 P1B P1D P1DB P2 P2B P2D P2DB
 +      SELP SELPB SELN SELNB STRB RST RSTB rovsig_clocks
-XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBN VBNC
-+      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
+XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBNC
++      P1 P1B P1D P1DB P2 P2B SELP SELPB SELN SELNB RST RSTB
 +      FOLDP FOLDN V1P V1N VG1P VG1N CMC1 rovsig_integ1
 XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB

@@ -834,3 +834,91 @@ perimeter on XMTC in the copy. Every row was met:
 Two settle runs first stopped on the 30-minute limit of signoff, because
 they were run at the lowest priority beside a CI run, and were run again
 alone. The quantizer and ota2 did not change and were not rerun.
+
+1.37 The drawn first integrator
+-------------------------------
+
+``layout/rovsig_integ1.tcl`` draws rovsig_integ1 in Magic from the kit's
+generators (``make layout``). The capacitor array sits on top: 128 active
+cap_cmim units of 10 um in ten columns and fourteen rows inside a ring of
+dummy units, 202 by 243 um. Cs1, Ci1 and the load units of each side are
+placed point-symmetric about the array's centre, so each group's centroid
+is the centre, and the N side mirrors the P side. The one CMFB sense and
+refresh unit of each side cannot be common-centroid and are a mirrored
+pair in the first row. The transistors lie below in thirteen rows, each
+row one kind of device with gate tracks above it, source and drain tracks
+below it on Metal2, and a tap strip at both edges and in every gap. The
+input pair is one row of 98 fingers in an ABBA pattern with a dummy at
+each end. The sinks with their local diodes, and the PMOS sources with
+their diode, are interdigitated over four rows each, with the sides
+alternating from row to row. Every net runs vertically on Metal3 spines,
+at the array's pins for the array's nets and in a channel on each side for
+the rest. The summing nodes leave the array beside VSS pins and drop
+straight to the pair's gate tracks. The clock spines lie in the outer
+channels, and the clock tracks reach the switches from the sides. The core
+is 0.216 mm2 and passes the kit's KLayout rules and LVS (``signoff run
+signoff/rovsig_integ1.toml``, SIGNOFF PASS).
+
+The array's groups sit on both halves, so the summing nodes cross once at
+the centre, where VGP drops to Metal4 under a VSS patch, and the top
+channel's TSP/TSN, BSP/BSN and OUTP/OUTN pairs swap sides in three short
+twists. A VSS TopMetal1 wire between TSP and TSN keeps their coupling at
+0.55 fF.
+
+1.38 Failures met while drawing
+-------------------------------
+
+- The kit generator puts a Via1 and a Metal2 patch on every contact by
+  default. Beside the script's own tracks these left 285 Metal2 pieces
+  under the minimum area, 15 Via1 spacing errors and 30 Metal1 spacing
+  errors. The script turns the generator's vias off and makes its own.
+- The switch rows carry twenty source and drain tracks between their
+  devices and the tap below, so 24 PMOS and 25 NMOS areas were more than
+  20 um from a tie (LU.a, LU.b). Each row now also has a tap above its
+  gate tracks and a tap column in every gap between devices.
+- The upper tap's supply track was first placed at the lowest gate track,
+  which shorted every gate net of the row to its supply (LVS: the ports
+  shorted to the substrate's net). It now lies above the highest track.
+- LVS could not find rovsig_ota1 once it was no longer a listed cell, so
+  ``ip/rovsig_integ1.spice`` includes ``rovsig_ota1.spice``, and the
+  benches no longer include it themselves.
+- ``signoff extract`` refuses a configuration whose ``extracted`` file does
+  not exist yet. ``make extract`` runs it with the merged netlist's path
+  empty (``-D merged=``) and then merges.
+- Magic writes each finger as a device of its own, 746 of them in ota1 and
+  the switches. The settle deck at tt on such a netlist (the schematic
+  with every finger split) had used 13.8 CPU-minutes when it was stopped,
+  against 4.2 for the same deck with multi-finger devices.
+  ``scripts/merge_fingers.py`` merges the parallel fingers of the
+  extracted netlist into the multi-finger devices that the schematic
+  writes (273 devices with the dummies), and every wiring capacitance
+  stays. The integ1 deck at tt took 128 CPU-seconds on the merged netlist
+  against 114 on the schematic without wire loads.
+- The end dummies, whose every terminal is on one net, fell in no noise
+  group and stopped the noise bench's grouping. They have a group of their
+  own, and print 0.00002 uVrms at tt.
+
+1.39 Extracted loads against the estimates
+------------------------------------------
+
+Magic's wiring capacitance (``build/merged/rovsig_integ1.spice``) is far
+above the floor-plan estimates of note 1.32, because every net reaches its
+spine on a full-width track. Each summing node carries 364 to 368 fF
+(estimated 75 fF), of which 106 fF is in the array and 55 fF of that is in
+parallel with Ci1. Each folding node carries 364 to 377 fF (estimated
+40 fF), each output 504 to 526 fF with 105 fF between the two outputs
+(estimated 169 fF), and each of NBL and PBL about 1.5 pF. At tt ota1's
+gain is 74.32 dB against 74.31 dB on the schematic without wire loads, its
+phase margin 82.8 deg, the settling error 0.00062 % and the noise
+11.33 uVrms (``signoff sim`` of integ1, ota1, settle and noise at tt on
+the merged netlist, and of integ1 on the schematic).
+
+The branches of the charge transfer include the wiring that lies in
+parallel with each group. Each Cs1 unit carries 1.8 fF of it against
+1.4 fF for each Ci1 unit, so Cs1/Ci1 is 0.25 % over 1/4 on both sides, and
+the sides differ by 0.003 % (``scripts/extracted_caps.py``). A common
+ratio error scales the loop's states and leaves its bits, and a difference
+between the sides is a gain mismatch of the differential input far under
+the loop's error rows. Each summing node couples 0.15 to 0.29 fF to each
+clock line, and the two sides differ by 1.7 aF at most (P1B), which is
+0.3 uV of differential step on Ci1 for a full clock edge.

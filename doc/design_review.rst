@@ -9,9 +9,9 @@ The plan was reviewed before design work by reviewers who worked concrete
 cases through it. The table below keeps each finding, the fix carried into
 the design and the test or run that covers it. Findings R1 to R9 come from
 the first review, S1 from a second reading of the plan, F1 to F8 from the
-review of the first cut, F9 from the runs that closed the corners and G1
+review of the first cut, F9 from the runs that closed the corners, G1
 to G5 from the review of the corners landing, before the first integrator
-is drawn.
+is drawn, and H1 to H3 from the hazards of its drawing.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +247,8 @@ is drawn.
      - moderate
      - Twelve units face each way (XCDP, XCDN), and each output carries
        their lower plates as a wire load.
-     - The extracted netlist's output capacitances, once drawn.
+     - The extracted netlist's output capacitances: 504 fF on OUTP and
+       526 fF on OUTN (note 1.39).
    * - G5
      - The noise bench groups devices by instance names that a flat,
        renamed extracted netlist does not keep.
@@ -256,6 +257,41 @@ is drawn.
      - ``tests/test_netlist_groups.py`` (a flattened, renamed copy of the
        fixture gives each group's device count; garbled input fails) and
        the ``noise`` row.
+   * - H1
+     - Capacitor ratio error from the array's edges and from the wires that
+       reach each unit. A unit at the array's edge etches differently, and
+       the wiring that lies in parallel with Cs1 or Ci1 adds to it.
+     - moderate
+     - A ring of dummy units surrounds the array, each group is
+       point-symmetric about its centre, and the two sides are mirror
+       images. The extracted Cs1/Ci1 is 0.25 % over 1/4 on both sides, and
+       the sides differ by 0.003 % (note 1.39).
+     - ``scripts/extracted_caps.py`` on the extracted netlist (``make
+       extract``), with ``tests/test_extracted_caps.py`` (a known wiring
+       share, a lost unit, a garbled value), and the loop rows on the
+       extracted integrator.
+   * - H2
+     - Coupling from the clock lines into the summing nodes. A clock edge
+       that reaches VGP and VGN unequally leaves a differential step on
+       Ci1.
+     - moderate
+     - The clock spines run in the outer channels, the summing nodes leave
+       the array between VSS pins, and the sides are mirror images. Each
+       summing node couples 0.15 to 0.29 fF to each clock line, and the
+       sides differ by 1.7 aF at most (P1B), 0.3 uV on Ci1 for a full edge.
+     - ``scripts/extracted_caps.py`` (every clock line, the worst
+       difference picked in either order) and the settle and loop rows on
+       the extracted integrator.
+   * - H3
+     - The extracted loads are far above the estimates of the floor plan:
+       each folding node 364 to 377 fF against 40 fF, each output 504 to
+       526 fF against 169 fF, each summing node about 366 fF against 75 fF.
+     - moderate
+     - Accepted. The folding pole and the output load still leave ota1 a
+       phase margin of 82.8 deg at tt (note 1.39).
+     - The ota1, settle, noise and loop rows at every corner on the
+       extracted integrator, and the integ1_gain row of
+       ``signoff/rovsig_integ1.toml``.
 
 2. CI time
 ==========

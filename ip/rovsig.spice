@@ -19,8 +19,8 @@ XCLK   VDD VSS CLK RESET_N D P1 P1B P1D P1DB P2 P2B P2D P2DB
 * ----------------------------------------------------------------------------
 * Loop
 * ----------------------------------------------------------------------------
-XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBN VBNC
-+      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
+XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBNC
++      P1 P1B P1D P1DB P2 P2B SELP SELPB SELN SELNB RST RSTB
 +      FOLDP FOLDN V1P V1N VG1P VG1N CMC1 rovsig_integ1
 XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB

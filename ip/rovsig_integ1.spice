@@ -1,15 +1,17 @@
 * ============================================================================
 * rovsig_integ1.spice                First integrator, switches and arrays
 * ============================================================================
-.subckt rovsig_integ1 VDD VSS INP INN REFP REFN VCMI VOCM VBP VBN VBNC
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
+.include rovsig_ota1.spice
+
+.subckt rovsig_integ1 VDD VSS INP INN REFP REFN VCMI VOCM VBP VBNC
++ P1 P1B P1D P1DB P2 P2B SELP SELPB SELN SELNB RST RSTB
 + FOLDP FOLDN OUTP OUTN VGP VGN CMC
 
 * ----------------------------------------------------------------------------
 * OTA
 * ----------------------------------------------------------------------------
 * The positive path sums at the OTA's INN (VGN), so Ci1 from VGN goes to OUTP.
-XOTA   VDD VSS VGP VGN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBN VBNC P1 P1B P2 P2B rovsig_ota1
+XOTA   VDD VSS VGP VGN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBNC P1 P1B P2 P2B rovsig_ota1
 
 * ----------------------------------------------------------------------------
 * Input switches, phase 1 delayed
@@ -173,18 +175,4 @@ XCI1N37 VGP   OUTN  cap_cmim w=10u l=10u
 XCI1N38 VGP   OUTN  cap_cmim w=10u l=10u
 XCI1N39 VGP   OUTN  cap_cmim w=10u l=10u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* Estimated from a floor plan of the drawn core, one array of 14 by 14 unit
-* sites at 14 um pitch with its dummy ring: about 0.08 fF per um of wire,
-* 2 fF for each unit's lower plate and 0.5 fF for its upper plate.
-XWBSP  BSP    VSS    cparasitic c=40f $ ten lower plates, 250 um
-XWBSN  BSN    VSS    cparasitic c=40f
-XWTSP  TSP    VSS    cparasitic c=25f $ ten upper plates, 250 um
-XWTSN  TSN    VSS    cparasitic c=25f
-XWVGP  VGP    VSS    cparasitic c=75f $ forty upper plates, 700 um to the pair's gates
-XWVGN  VGN    VSS    cparasitic c=75f
-XWOP   OUTP   VSS    cparasitic c=145f $ forty lower plates, 800 um
-XWON   OUTN   VSS    cparasitic c=145f
 .ends rovsig_integ1

@@ -1,7 +1,7 @@
 * ============================================================================
 * rovsig_ota1.spice                  First OTA, gain-boosted folded cascode
 * ============================================================================
-.subckt rovsig_ota1 VDD VSS INP INN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBN VBNC
+.subckt rovsig_ota1 VDD VSS INP INN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBNC
 + P1 P1B P2 P2B
 
 * ----------------------------------------------------------------------------
@@ -12,9 +12,8 @@
 * at 4 uA the sinks' gate lagged VBP by microseconds at power-up and the
 * boosters held the NMOS cascodes off until the sinks caught up. Every
 * branch current is taken from NBL, so the sources track the sinks and the
-* tail over the corners, and VBN reaches no device here. The PMOS cascode
-* gate sits one strongly inverted cascode finger below VDD, which leaves
-* about 0.17 V across the sources.
+* tail over the corners. The PMOS cascode gate sits one strongly inverted
+* cascode finger below VDD, which leaves about 0.17 V across the sources.
 XLP    NBL    VBP    VDD    VDD  sg13_lv_pmos w=40u  l=1u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 18 uA, four reference-diode fingers
 XLN    NBL    NBL    VSS    VSS  sg13_lv_nmos w=40u  l=8u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ four sink fingers
 XLM    PBL    NBL    VSS    VSS  sg13_lv_nmos w=40u  l=8u   ng=4  as=10.2p  ad=6.8p   ps=62.04u pd=41.36u $ 20 uA, four sink fingers
@@ -131,32 +130,8 @@ XS4NN  RBN    P2     VBP    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.
 XS4NP  RBN    P2B    VBP    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VBP, TG
 
 * ----------------------------------------------------------------------------
-* Wire loads
+* Booster compensation
 * ----------------------------------------------------------------------------
-* Estimated from a floor plan of the drawn core: the folding rows beside the
-* capacitor array, about 0.08 fF per um of wire, and 2 fF for each MIM
-* unit's lower plate.
-XWFP   FOLDP  VSS    cparasitic c=40f $ pair drains, sink and cascode rows, booster gate
-XWFN   FOLDN  VSS    cparasitic c=40f
-XWUP   UPP    VSS    cparasitic c=65f $ four rows of source drains
-XWUN   UPN    VSS    cparasitic c=65f
-XWOP   OUTP   VSS    cparasitic c=24f $ lower plates of twelve XCD units
-XWON   OUTN   VSS    cparasitic c=24f
-XWGP   GBP    VSS    cparasitic c=10f
 XCBP   GBP    VSS    cap_cmim w=8u l=8u $ booster bandwidth under the folding pole
-XWGN   GBN    VSS    cparasitic c=10f
 XCBN   GBN    VSS    cap_cmim w=8u l=8u $ booster bandwidth under the folding pole
-XWBTP  BTP    VSS    cparasitic c=5f
-XWBTN  BTN    VSS    cparasitic c=5f
-XWBDP  BDP    VSS    cparasitic c=5f
-XWBDN  BDN    VSS    cparasitic c=5f
-XWT    TAIL   VSS    cparasitic c=30f
-XWC    CMC    VSS    cparasitic c=20f $ with the sense units' lower plates
-XWRTP  RTP    VSS    cparasitic c=8f
-XWRTN  RTN    VSS    cparasitic c=8f
-XWRBP  RBP    VSS    cparasitic c=10f
-XWRBN  RBN    VSS    cparasitic c=10f
-XWNB   NBL    VSS    cparasitic c=60f $ sink and local-diode gates
-XWPB   PBL    VSS    cparasitic c=60f $ source gates
-XWPC   PCL    VSS    cparasitic c=20f
 .ends rovsig_ota1

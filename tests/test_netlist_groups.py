@@ -31,6 +31,7 @@ COUNTS = {
     "boosters":   10,
     "switches":   42,
     "capacitors": 107,
+    "dummies":    0,
     "trim":       30,
     "bias":       29,
     "stage2":     99,
@@ -177,6 +178,23 @@ def test_flat_copy_in_other_orders(seed):
     assert [flattened[_flat_name(device, names)] for device in schematic] == list(schematic.values())
 
 
+def test_shorted_dummies_group_apart(flat):
+    # A layout's end dummies have drain and source on one net, whatever
+    # their gate, and fall in no other group.
+    text, names = flat
+    pair = next(line for line in text.splitlines() if " sg13_lv_pmos " in line and " VGN " in line)
+    tail = pair.split()[3]
+    dummies = (f"XD0 {tail} {tail} {tail} VDD sg13_lv_pmos w=20u l=1.2u\n"
+               "XD1 FOLDP FOLDP FOLDP VSS sg13_lv_nmos w=5u l=0.5u\n"
+               "XD2 VSS VSS VSS VSS sg13_lv_nmos w=10u l=8u\n")
+    text = text.replace(".ends rovsig_integ1", dummies + ".ends rovsig_integ1", 1)
+    grouping = _grouping(cells=text)
+    devices = [f"n.xint1.xd{k}.nsg13_lv_{kind}" for k, kind in enumerate(("pmos", "nmos", "nmos"))]
+    assert [grouping.group_of(device) for device in devices] == ["dummies"] * 3
+    pair = _flat_name("n.xint1.xota.xm1.nsg13_lv_pmos", names)
+    assert grouping.group_of(pair) == "input_pair"
+
+
 def test_stages_and_nets():
     netlist = netlist_groups.parse([("cells", CELLS.read_text()), ("fixture", FIXTURE.read_text())])
     stage = netlist.devices["xint1.xota.xbap"].stage
@@ -200,7 +218,7 @@ def _edit(old, new):
     (_edit("XMT TAIL", "QMT TAIL"), r"qmt is an element of type 'q'"),
     (_edit("XM1 FOLDN INP TAIL VDD sg13_lv_pmos", "XM1 FOLDN INP TAIL sg13_lv_pmos"),
      r"xm1 has 3 nodes, and sg13_lv_pmos has 4"),
-    (_edit("XOTA VDD VSS VGP VGN", "XOTA VDD VSS VGP"), r"xota has 16 nodes, and rovsig_ota1 has 17"),
+    (_edit("XOTA VDD VSS VGP VGN", "XOTA VDD VSS VGP"), r"xota has 15 nodes, and rovsig_ota1 has 16"),
     (_edit("XCD OUTP OUTN cap_cmim", "XCD OUTP cap_cmim"), r"xcd has 1 nodes, and cap_cmim has 2"),
     (_edit("XCD OUTP OUTN cap_cmim", "XCD OUTP OUTN cap_mim"), r"cap_mim, which is neither defined nor a kit"),
     (_edit(".ends rovsig_ota1", "* end"), r"\.subckt inside rovsig_ota1"),

@@ -125,8 +125,7 @@ def test_fixture_holds_no_blocks():
     assert not re.search(r"(?im)^\.include", fixture)
     blocks = (ROOT / "benches" / "integ1_blocks.inc").read_text()
     assert re.findall(r"(?m)^\.include \.\./ip/(\S+)", blocks) == [
-        "rovsig_bias.spice", "rovsig_trim.spice", "rovsig_clocks.spice", "rovsig_ota1.spice",
-        "rovsig_integ1.spice", "rovsig_ota2.spice", "rovsig_integ2.spice", "rovsig_quantizer.spice"]
+        "rovsig_bias.spice", "rovsig_trim.spice", "rovsig_clocks.spice", "rovsig_integ1.spice", "rovsig_ota2.spice", "rovsig_integ2.spice", "rovsig_quantizer.spice"]
     for deck in (ROOT / "benches").glob("*.sp"):
         includes = re.findall(r"(?m)^\.include (\S+)", deck.read_text())
         if "integ1_fixture.inc" in includes:

@@ -3,7 +3,9 @@
 * ============================================================================
 * A copy of the netlist that signoff wrote for the noise bench (the
 * schematics of commit 4a96541, 2026-12-24), kept fixed for the grouping
-* tests so that later edits of the cells do not move their counts.
+* tests so that later edits of the cells do not move their counts. Its port
+* lists follow the cells' later ones, without VBN, P2D and P2DB in the first
+* integrator and OTA.
 * rovsig_bias
 .subckt rovsig_bias VDD VSS VBP VBPC VBN VBNC VCMI VOCM
 XP1 CD VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
@@ -184,7 +186,7 @@ XCWSTN   STN   VSS cparasitic c=2f
 .ends rovsig_clocks
 
 * rovsig_integ1
-.subckt rovsig_ota1 VDD VSS INP INN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBN VBNC P1 P1B P2 P2B
+.subckt rovsig_ota1 VDD VSS INP INN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBNC P1 P1B P2 P2B
 XLP NBL VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XLN NBL NBL VSS VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XLM PBL VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
@@ -244,8 +246,8 @@ XWT    TAIL   VSS    cparasitic c=20f
 XWC    CMC    VSS    cparasitic c=6f
 .ends rovsig_ota1
 
-.subckt rovsig_integ1 VDD VSS INP INN REFP REFN VCMI VOCM VBP VBN VBNC P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB FOLDP FOLDN OUTP OUTN VGP VGN CMC
-XOTA VDD VSS VGP VGN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBN VBNC P1 P1B P2 P2B rovsig_ota1
+.subckt rovsig_integ1 VDD VSS INP INN REFP REFN VCMI VOCM VBP VBNC P1 P1B P1D P1DB P2 P2B SELP SELPB SELN SELNB RST RSTB FOLDP FOLDN OUTP OUTN VGP VGN CMC
+XOTA VDD VSS VGP VGN OUTP OUTN FOLDP FOLDN CMC VOCM VBP VBNC P1 P1B P2 P2B rovsig_ota1
 XS1PN INP P1D BSP VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XS1PP INP P1DB BSP VDD sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XS1NN INN P1D BSN VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u

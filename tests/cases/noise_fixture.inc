@@ -2,7 +2,8 @@
 * noise_fixture.inc                  Integrator fixture, fixed test copy
 * ============================================================================
 * A copy of benches/integ1_fixture.inc at commit 4a96541 (2026-12-24), kept
-* fixed for the grouping tests together with noise_cells.spice.
+* fixed for the grouping tests together with noise_cells.spice, with the
+* first integrator's later port list.
 * Blocks: bias, trim, clocks, integ1, integ2 and the quantizer. A deck
 * includes them from integ1_blocks.inc ahead of this file, while a command
 * bench takes them from its netlist. The parameter state picks the phases:
@@ -171,8 +172,8 @@ RT0    t0_s   T0     1k
 * ----------------------------------------------------------------------------
 XBIAS  VDD VSS VBP VBPC VBN VBNC VCMI VOCM rovsig_bias
 XTRIM  VDD VSS VBP T5 T4 T3 T2 T1 T0 FOLDP FOLDN rovsig_trim
-XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBN VBNC
-+      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
+XINT1  VDD VSS INP INN REFP REFN VCMI VOCM VBP VBNC
++      P1 P1B P1D P1DB P2 P2B SELP SELPB SELN SELNB RST RSTB
 +      FOLDP FOLDN V1P V1N VG1P VG1N CMC1 rovsig_integ1
 XINT2  VDD VSS V1P V1N REFP REFN VCM VCMI VOCM VBP VBPC VBN VBNC
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB SELP SELPB SELN SELNB RST RSTB
