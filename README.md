@@ -34,7 +34,7 @@ The table below lists each block and its file.
 |---|---|---|
 | rovsig_bias | `ip/rovsig_bias.spice` | Beta-multiplier reference with rppd resistor and start-up, cascode biases, VCMI, VOCM and a PTAT folding-node reference |
 | rovsig_ota1 | `ip/rovsig_ota1.spice` | Fully differential folded cascode, 960u/1.2u PMOS input pair on a 159 uA tail (tt), two thirds of it steered by the CMFB, long sinks and sources with the sources above half the tail, boosted NMOS cascodes, switched-capacitor CMFB on the tail, 3.6 pF differential load in units facing both ways |
-| rovsig_integ1 | `ip/rovsig_integ1.spice` | Transmission gates, Cs1 = 10 and Ci1 = 40 units a side, reset switches, ota1 |
+| rovsig_integ1 | `ip/rovsig_integ1.spice`, `layout/rovsig_integ1.tcl` | Transmission gates, Cs1 = 10 and Ci1 = 40 units a side, reset switches, ota1; drawn in Magic and simulated from its extracted netlist |
 | rovsig_ota2 | `ip/rovsig_ota2.spice` | The same topology, smaller, with the CMFB on its sinks |
 | rovsig_integ2 | `ip/rovsig_integ2.spice` | Cs2 = 4, Cd2 = 2 and Ci2 = 8 units a side, reset switches, ota2 |
 | rovsig_quantizer | `ip/rovsig_quantizer.spice` | PMOS-input StrongARM latch, NOR SR latch, output buffer |
@@ -44,6 +44,16 @@ The table below lists each block and its file.
 | rovsig_sinc3 | `rtl/rovsig_sinc3.sv` | Sinc3 decimator, decimation 64, asynchronous active-low reset |
 
 One capacitor unit is a 10 x 10 um cap_cmim of about 152 fF.
+
+The first integrator, with ota1 inside it, is the drawn core (below). Its
+capacitor array of 128 units sits in a ring of dummy units above thirteen
+rows of transistors, each group of units point-symmetric about the array's
+centre and the two sides mirror images. The input pair is one ABBA row, and
+the sinks and PMOS sources are interdigitated with their diodes. The core
+is 0.216 mm2. `scripts/layout_png.py` drew the picture from the GDS of
+commit a5b26d7 (`make layout-png`).
+
+![First integrator layout](doc/figures/rovsig_integ1_layout.png)
 
 ## 2. Pins
 
