@@ -922,3 +922,15 @@ between the sides is a gain mismatch of the differential input far under
 the loop's error rows. Each summing node couples 0.15 to 0.29 fF to each
 clock line, and the two sides differ by 1.7 aF at most (P1B), which is
 0.3 uV of differential step on Ci1 for a full clock edge.
+
+Over the four corners the extracted integrator met every row in the CI run
+of commit 7d4c489. The loads moved the settling and the loop most. The
+worse settling step at ss_cold is 0.0073 % against 0.0044 % on the
+schematic with estimated loads (CI run of commit 660ab60), the loop's
+worst error 0.103 % FS at ff_hot and 0.38 FS against 0.072 %, and ota1's
+common-mode phase margin 84.4 deg against 87.7 deg at ss_cold. The gain,
+differential phase margin and noise moved by 0.2 dB, 0.1 deg and
+0.1 uVrms at most. The offset sigma of the 20 samples rose from 0.182 to
+0.245 mV while the trimmed offset went from 0.314 to 0.304 mV. Twenty
+samples give sigma to about 16 %, and whether the extracted netlist's
+device order changes the mismatch draws was not checked.

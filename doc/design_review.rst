@@ -296,33 +296,73 @@ is drawn, and H1 to H3 from the hazards of its drawing.
 2. CI time
 ==========
 
+Every CI run below is ``bash .ci/run`` in a fresh clone with an empty
+HOME on 8 cores. Wall and CPU time are what ``/usr/bin/time`` gave for the
+whole of ``.ci/run``, CPU time being user plus system time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 15 50
+
+   * - Commit
+     - Wall, min
+     - CPU-min
+     - Note
+   * - 7d4c489
+     - 78 (4678 s)
+     - 481
+     - Extracted integrator in every bench that holds it, and rovsig_integ1.toml
+   * - 7d4c489
+     - not measured
+     - not measured
+     - Cut off after about 45 minutes when the machine was shut down
+   * - 660ab60
+     - 89 (5333 s)
+     - 446
+     - Shared the cores with the crossing runs of note 1.36 for part of its time
+   * - 69d335e
+     - 61 (3683 s)
+     - 398
+     - Tail split 18 to 18, 45 sink fingers
+   * - 4a96541
+     - 67
+     - 424
+     -
+   * - 004980e
+     - 73
+     - 514
+     -
+   * - 1b9151e
+     - 71
+     - 477
+     -
+   * - dee8940
+     - 58
+     - 371
+     -
+
 The table below gives the CPU time of the runs that one sign-off makes,
-from the CI run of commit 660ab60 (``bash .ci/run`` in a fresh clone with
-an empty HOME and 8 cores). That run took 89 minutes (5333 s) and 446
-CPU-minutes, the user and system time that ``/usr/bin/time`` gave for the
-whole of ``.ci/run``. The figure of each bench adds the CPU time that
-``ps`` showed for each of its ngspice processes, sampled every 20 s, so
-each run is read up to 20 s short and the table sums to 430 CPU-minutes;
-the rest is the Python tests, the benches' own scripts and the runs that
-ended between samples. The mismatch rows run their 20 samples at tt only,
-and the planted fault reruns the start-up bench at the four corners. The
-loop run at ss_hot and 0.38 FS took 48 CPU-minutes against 22 to 25 for
-the others, and it alone ran for the last 20 minutes before the fault
-runs, which sets most of the wall time. The crossing runs of design note
-1.36 shared the cores with this run for part of its time, so its wall
-time is not a clean figure. The run of commit 69d335e, with the tail
-split 18 to 18 and 45 sink fingers and the cores to itself, took 61
-minutes (3683 s) and 398 CPU-minutes, with every loop run between 21 and
-24 CPU-minutes. CI aims at 30 minutes and 180 CPU-minutes, which both
-runs miss: the twelve loop runs alone take 266 to 303 CPU-minutes, and on
-2 cores a run would take over three hours, beyond CI's 120-minute limit.
-The settle deck doubled with its swing-edge case (note 1.34). The attempts
-to shorten the loop runs are in design notes 1.10 and 1.18, and the trim
-decks' single DC sweep in note 1.21. Earlier CI runs took 58 minutes and
-371 CPU-minutes (commit dee8940), 73 minutes and 514 CPU-minutes (commit
-004980e) and 71 minutes and 477 CPU-minutes (commit 1b9151e), and a
-clean-clone run of commit 4a96541 at the review of the corners landing
-took 67 minutes and 424 CPU-minutes.
+from the CI run of commit 7d4c489, which simulated the extracted first
+integrator in every bench that holds it. The figure of each bench adds the
+largest CPU time that ``/proc`` showed for each of its ngspice processes,
+sampled every 5 s, so each run is read up to 5 s short. Magic and Netgen
+were not sampled. The mismatch rows run their 20 samples at tt only, and
+the planted fault reruns the start-up bench at the four corners.
+
+The loop runs start 14 minutes into the sign-off, after the shorter benches,
+in two waves of eight and four. They took 22.5 to 23.1 CPU-minutes at tt
+and ss_cold, 28.1 to 29.6 at ff_hot, and 26.8 to 47.1 at ss_hot, where the
+two runs of the first wave took 47.1 and 38.1 with about as many time
+points as a tt run (194965 against 200772). The last loop run ended 73
+minutes into the run and the fault runs took the last 5. The run of commit
+660ab60, on the schematics with estimated wire loads, took 303 CPU-minutes
+for its loop runs, and one of them, at ss_hot and 0.38 FS, 48.
+
+CI aims at 30 minutes and 180 CPU-minutes, which every run misses. The
+twelve loop runs alone take 266 to 336 CPU-minutes, and on 2 cores a run
+would take over three hours, beyond CI's 120-minute limit. The attempts to
+shorten the loop runs are in design notes 1.10 and 1.18, and the trim
+decks' single DC sweep in note 1.21.
 
 .. list-table::
    :header-rows: 1
@@ -334,45 +374,53 @@ took 67 minutes and 424 CPU-minutes.
      - CPU-min
    * - loop
      - 12
-     - 25.3
-     - 303.2
+     - 22.5 to 47.1
+     - 335.7
    * - trim
      - 4 + 20 samples
-     - 1.21
-     - 29.0
+     - 1.32
+     - 31.6
    * - trim_drift
      - 20 samples
-     - 1.13
-     - 22.7
+     - 1.30
+     - 26.0
    * - settle
      - 4
-     - 4.56
-     - 18.2
+     - 5.22
+     - 20.9
    * - startup
      - 4
-     - 4.10
-     - 16.4
+     - 4.35
+     - 17.4
    * - startup, fault dead_startup
      - 4
-     - 3.76
-     - 15.0
-   * - ota1
-     - 4
-     - 2.17
-     - 8.7
+     - 3.08
+     - 12.3
    * - ota2
      - 4
-     - 1.88
-     - 7.5
+     - 2.05
+     - 8.2
+   * - ota1
+     - 4
+     - 2.03
+     - 8.1
    * - noise
      - 4
-     - 1.84
-     - 7.4
+     - 1.78
+     - 7.1
+   * - integ1 (rovsig_integ1.toml)
+     - 4
+     - 1.55
+     - 6.2
    * - quantizer
      - 4
-     - 0.52
-     - 2.1
-   * - Total of the benches
+     - 0.48
+     - 1.9
+   * - Python tests and scripts
      -
      -
-     - 430.3
+     - 1.1
+   * - Total of the sampled processes
+     -
+     -
+     - 476.5
