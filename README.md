@@ -112,12 +112,14 @@ floor plan.
 | clock gaps, lead and phase-2 width (own rows) | 2 to 6 ns, 1 to 3 ns, 182 ns | 2.62 to 4.98 ns, 1.41 to 2.58 ns, 187.7 ns | schematic | met | none |
 
 The drawn integrator has its own configuration, `signoff/rovsig_integ1.toml`,
-which the same CI run ended with SIGNOFF PASS. Magic found no DRC
-violation, Netgen matched 200 devices and 29 ports, and the integ1 bench,
-the extracted integrator alone loaded by integ2 and biased by the bias and
-trim schematics, gave integ1_gain 71.6 dB at ss_hot against 60 dB (74.5 dB
-at best). The planted layout fault `layout_pair_gate`, one input-pair
-finger's gate drawn to the other side's summing node, was caught by LVS.
+which the same CI run ended with SIGNOFF PASS. The kit's KLayout DRC decks
+found no violation, and Netgen matched the Magic extraction to the
+schematic (200 devices and 29 ports). The integ1 bench, the extracted
+integrator alone loaded by integ2 and biased by the bias and trim
+schematics, gave integ1_gain 71.6 dB at ss_hot against 60 dB, and 74.5 dB
+at its best corner. The planted layout fault `layout_pair_gate`, which
+draws twelve of the 24 finger pairs of one input device with their gates on
+the other side's summing node, was caught by LVS.
 The extracted Cs1/Ci1 ratio is 0.25 % over 1/4 on both sides, and the
 summing nodes couple 0.15 to 0.29 fF to each clock line, the two sides
 within 1.7 aF (`make extract`, same run).
@@ -153,7 +155,7 @@ notes, notes 1.35 and 1.36).
 
 The project needs `signoff`, the sign-off command of this design flow, on
 the PATH, with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit
-under `$PDK_ROOT`, and Magic and Netgen for the drawn integrator.
+under `$PDK_ROOT`, and Magic, Netgen and KLayout for the drawn integrator.
 `signoff run signoff/rovsig.toml` runs every bench at every corner of
 `signoff/rovsig.limits.toml` and judges each figure, and `signoff run
 signoff/rovsig_integ1.toml` judges the drawn integrator's DRC, LVS and
