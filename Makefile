@@ -12,7 +12,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := $(BUILD)/gds/rovsig_integ1.gds
 MERGED  := $(BUILD)/merged/rovsig_integ1.spice
 
-.PHONY: all rtl layout extract layout-png test signoff check sim loop-tt pending clean
+# flow/ is also a folder, so its target must be phony.
+.PHONY: all rtl rtl-vectors rtl-bench flow layout extract layout-png test signoff check sim loop-tt plots pending clean
 
 all: rtl layout
 
@@ -26,6 +27,12 @@ $(BUILD)/rtl/rovsig_sinc3.json: $(RTL)
 	iverilog -g2012 -Wall -o $(BUILD)/rtl/rovsig_sinc3.vvp $(RTL)
 	TMPDIR=/tmp yosys -q -p "read_slang $(RTL); synth -top rovsig_sinc3; check -assert; write_json $@" \
 	  > $(BUILD)/rtl/yosys.log
+
+rtl-vectors:
+	$(PYTHON) scripts/rtl_vectors.py
+
+rtl-bench:
+	$(PYTHON) benches/rtl.py
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -74,6 +81,14 @@ sim: extract
 
 loop-tt:
 	signoff sim $(CONFIG) loop --corner tt --at dc_input=0.07
+
+# PYTHON must have matplotlib (doc/requirements.txt), which CI leaves out.
+SPEC ?= build/signoff/rovsig/spec
+plots:
+	$(PYTHON) scripts/plot_figures.py $(SPEC) doc/figures
+
+flow:
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf $(BUILD)

@@ -16,6 +16,9 @@
 .param xin   = 0
 .param xclocked = -0.5
 .param xstate = {state==0 ? xclocked : xin}
+.param xsecond = {xstate}
+.param xswitch = 1
+.param release = 8.25
 .param refp_ac = 0
 .param rhold = 100Meg
 .param rlink  = {state==0 ? 1m : 1T}
@@ -49,9 +52,9 @@ VRN    refn_s 0      {vcm-vref/2}
 RRN    refn_s REFN   50
 VCMS   vcm_s  0      {vcm}
 RVCM   vcm_s  VCM    50
-VINP   inp_s  0      {vcm+xstate*vref/2}
+VINP   inp_s  0      pwl(0 {vcm+xstate*vref/2} {xswitch} {vcm+xstate*vref/2} {xswitch+2n} {vcm+xsecond*vref/2})
 RINP   inp_s  INP    100
-VINN   inn_s  0      {vcm-xstate*vref/2}
+VINN   inn_s  0      pwl(0 {vcm-xstate*vref/2} {xswitch} {vcm-xstate*vref/2} {xswitch+2n} {vcm-xsecond*vref/2})
 RINN   inn_s  INN    100
 
 * ----------------------------------------------------------------------------
@@ -59,7 +62,8 @@ RINN   inn_s  INN    100
 * ----------------------------------------------------------------------------
 * CLK starts high (phase 1), falls at (k + 1/2) periods and rises at whole
 * periods, through 2 ns ramps. RESET_N rises a quarter period before the
-* CLK fall at 8.5 periods, where the clock block releases RST. Every ramp is
+* CLK fall at 8.5 periods (release), where the clock block releases RST, and
+* the input can step once, at xswitch, to xsecond. Every ramp is
 * cut into 0.2 ns segments, and CLK holds a corner every 0.5 ns for 20 ns
 * after each edge, so that no step across a switching latch is longer than
 * that. ngspice restarts a rejected step of the kit's OSDI devices from the
@@ -86,9 +90,9 @@ VCLK   clk_s  0      pwl(
 + r={tper/2}
 RCLK   clk_s  CLK    50
 VRES   res_s  0      pwl(
-+ 0 0  {8.25*tper} 0  {8.25*tper+0.2n} {state==0 ? 0.1*vdd : 0}  {8.25*tper+0.4n} {state==0 ? 0.2*vdd : 0}
-+ {8.25*tper+0.6n} {state==0 ? 0.3*vdd : 0}  {8.25*tper+0.8n} {state==0 ? 0.4*vdd : 0}  {8.25*tper+1.0n} {state==0 ? 0.5*vdd : 0}  {8.25*tper+1.2n} {state==0 ? 0.6*vdd : 0}
-+ {8.25*tper+1.4n} {state==0 ? 0.7*vdd : 0}  {8.25*tper+1.6n} {state==0 ? 0.8*vdd : 0}  {8.25*tper+1.8n} {state==0 ? 0.9*vdd : 0}  {8.25*tper+2.0n} {state==0 ? 1.0*vdd : 0})
++ 0 0  {release*tper} 0  {release*tper+0.2n} {state==0 ? 0.1*vdd : 0}  {release*tper+0.4n} {state==0 ? 0.2*vdd : 0}
++ {release*tper+0.6n} {state==0 ? 0.3*vdd : 0}  {release*tper+0.8n} {state==0 ? 0.4*vdd : 0}  {release*tper+1.0n} {state==0 ? 0.5*vdd : 0}  {release*tper+1.2n} {state==0 ? 0.6*vdd : 0}
++ {release*tper+1.4n} {state==0 ? 0.7*vdd : 0}  {release*tper+1.6n} {state==0 ? 0.8*vdd : 0}  {release*tper+1.8n} {state==0 ? 0.9*vdd : 0}  {release*tper+2.0n} {state==0 ? 1.0*vdd : 0})
 RRES   res_s  RESET_N 50
 
 * The clock block drives the lines in the clocked transient through links of

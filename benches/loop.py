@@ -13,8 +13,12 @@ from pathlib import Path
 # No bytecode is written, to keep the repository clean when the bench runs from it.
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 sys.dont_write_bytecode = True
 
+import model_blocks  # noqa: E402
+import noise as noise_bench  # noqa: E402
+from model import fit as model_fit, loop as model_loop  # noqa: E402
 from scripts import bitstream, sinc3, sinc3_icarus, spice_log  # noqa: E402
 
 TOP        = ROOT / "ip" / "rovsig.spice"
@@ -288,19 +292,32 @@ def evaluate(setup, waveform):
     ]
 
 
+def model_result(setup):
+    """The model's decoded result at this input, from its own block simulations at this corner."""
+    blocks = model_blocks.Settings(header=setup.header, netlist=setup.netlist, folder=setup.folder,
+                                   corner=setup.corner, vdd=setup.vdd, vref=setup.vref, fclk=setup.fclk)
+    parameters = model_blocks.parameters(blocks, model_blocks.simulate(blocks, with_noise=False))
+    return model_loop.dc_result(setup.dc_input, parameters)
+
+
 def run(setup):
     waveform = simulate(setup)
     try:
-        return evaluate(setup, waveform)
+        figures = evaluate(setup, waveform)
     finally:
         waveform.unlink(missing_ok=True)
+
+    modelled = model_result(setup)
+    decoded = dict(figures)["decoded_fs"]
+    return figures + [("model_diff_pct_fs", 100 * abs(modelled - decoded)), ("model_fs", modelled)]
 
 
 def main(environ=None):
     environ = os.environ if environ is None else environ
     try:
         figures = run(settings(environ))
-    except (LoopError, bitstream.BitstreamError, sinc3_icarus.IcarusError, ValueError, OSError,
+    except (LoopError, bitstream.BitstreamError, sinc3_icarus.IcarusError, model_blocks.BlockError,
+            noise_bench.NoiseBenchError, model_fit.FitError, model_loop.ModelError, ValueError, OSError,
             subprocess.SubprocessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

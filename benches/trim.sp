@@ -43,6 +43,10 @@ reset
 * each code would need it every time.
 dc vcode 0 63 0.05
 let vos = 1000*(v(vg1p) - v(vg1n))
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+wrdata trim_sweep.wrdata vos
 let v1 = 1000*abs(v(v1p) - v(v1n))
 set best = 1e9
 set code = 0

@@ -8,8 +8,9 @@ Rovsig Design Notes
 Each note below records a failure met while the design was built, with its
 cause and the fix that was carried into the design or the bench. Notes 1.1
 to 1.11 come from the first cut, 1.12 to 1.17 from the redesign of ota1,
-1.18 to 1.27 from closing the corners and 1.28 onwards from making the
-first integrator ready to draw.
+1.18 to 1.27 from closing the corners, 1.28 to 1.39 from making and
+drawing the first integrator, and 1.40 onwards from the loop model, the
+trim search and the decimator's flow.
 Figures called scratch come from sizing decks run by hand at tt outside the
 repository, which are not kept. The others name the ``signoff sim`` or CI
 run that made them.
@@ -934,3 +935,47 @@ differential phase margin and noise moved by 0.2 dB, 0.1 deg and
 0.245 mV while the trimmed offset went from 0.314 to 0.304 mV. Twenty
 samples give sigma to about 16 %, and whether the extracted netlist's
 device order changes the mismatch draws was not checked.
+
+1.40 Model parameters from the integrator fixture
+-------------------------------------------------
+
+The model takes its charge gains, offsets and settling from one clocked
+run of the first-integrator fixture (``benches/model_blocks.py``), five
+integrations at -0.4 FS and five at +0.4 FS, and its gain curves and
+summing-node loads from held-phase points after it. Four faults of the
+first versions were found on ``signoff sim`` runs of the model bench.
+
+- The fixture keeps its 100 Mohm holds and Ci shunts in the clocked run.
+  Across Ci1 they take 0.06 % of v1 a cycle, which the fit read as an
+  input gain 0.03 % under the DAC gain and an offset of +0.09 % FS. The
+  model's decoded results at tt then lay up to 0.098 % FS from the
+  transistor loop's (at -0.43 FS), against a limit of 0.1 %. The model's
+  run now holds them at 1 Gohm, as the loop bench leaks CMC1. Left open
+  (1 Tohm), the operating point of the ss_cold run failed.
+- With reset released at 2.5 periods, the first two integrations at
+  ss_hot came out 40 % and 15 % short and the fit missed by 0.033 FS,
+  because the common-mode loops had not settled from the operating point.
+  Reset is now released at 5.5 periods.
+- The first integration after reset carries about 0.0006 FS more than the
+  charge gains give, from the release of the reset switches. It is left out
+  of the fit and enters the model as a term of its own (release1,
+  release2), so that the model leaves reset as the macro does.
+- At ss_cold an ngspice note on stderr landed inside a line of the gain
+  record and the deck gave six gain points of seven. The bench now keeps
+  stdout and stderr apart.
+
+The first version ran two 16-period runs and took 4.1 CPU-minutes at tt,
+over the 3 allowed. The single run takes 2.1 to 2.2 CPU-minutes a corner
+with the noise analyses (``signoff sim`` of model at the four corners on
+the work tree of this note). Against the bits of the loop runs of the CI
+run of commit 7d4c489 (the loop deck is unchanged since), the model fed
+with these parameters and no noise decodes within 0.019 % FS at every
+corner and input. The model's SNDR for the -6 dBFS sine is 81.5 to
+82.7 dB, 2.3 to 3.5 dB under the ideal loop's 85.0 dB, with 9.7 to
+12.8 uVrms of circuit noise.
+
+A single 256-bit record is sensitive to the trajectory of the states:
+moving the model's offset by +/-0.0001 FS moves the decoded result at
+-0.43 FS over a span of 0.12 % FS. The agreement therefore depends on the
+model following the transistors from the first integration, which is why
+the release charge is modelled.

@@ -208,9 +208,10 @@ def command(environ, tmp_path, monkeypatch):
     record = tmp_path / "good.wrdata"
     write_record(record, ideal_loop.macro_bits(0.38), loop.timing(2.56e6, 0.38)[0])
 
-    def run(body):
+    def run(body, modelled=0.3812):
         tools = _fake_ngspice(tmp_path / "bin", body.replace("RECORD", str(record)))
         monkeypatch.setenv("PATH", f"{tools}:/usr/local/bin:/usr/bin:/bin")
+        monkeypatch.setattr(loop, "model_result", lambda setup: modelled)
         return loop.main(environ)
     return run
 
@@ -218,9 +219,32 @@ def command(environ, tmp_path, monkeypatch):
 def test_command_prints_figures(command, capsys, environ):
     assert command("cp RECORD loop.wrdata\n") == 0
     out = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in out] == ["error_pct_fs", "power_mw", "decoded_fs", "bits"]
-    assert out[-1] == "bits = 256"
-    assert float(out[2].split(" = ")[1]) == pytest.approx(sinc3.to_fs(ideal_loop.expected_word(0.38)), abs=1e-11)
+    assert [line.split(" = ")[0] for line in out] == ["error_pct_fs", "power_mw", "decoded_fs", "bits",
+                                                      "model_diff_pct_fs", "model_fs"]
+    assert out[3] == "bits = 256"
+    decoded = sinc3.to_fs(ideal_loop.expected_word(0.38))
+    assert float(out[2].split(" = ")[1]) == pytest.approx(decoded, abs=1e-11)
+    assert float(out[4].split(" = ")[1]) == pytest.approx(100 * (0.3812 - decoded), rel=1e-9)
+
+
+@pytest.mark.parametrize("modelled", [0.3790, 0.3812])
+def test_model_difference_is_unsigned(command, capsys, modelled):
+    assert command("cp RECORD loop.wrdata\n", modelled) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    decoded = sinc3.to_fs(ideal_loop.expected_word(0.38))
+    assert float(figures["model_diff_pct_fs"]) == pytest.approx(100 * abs(modelled - decoded), rel=1e-9)
+
+
+def test_failed_model_part_fails_the_run(environ, tmp_path, monkeypatch, capsys):
+    top = tmp_path / "rovsig.spice"
+    top.write_text("* top\n")
+    monkeypatch.setattr(loop, "TOP", top)
+    record = tmp_path / "good.wrdata"
+    write_record(record, ideal_loop.macro_bits(0.38), loop.timing(2.56e6, 0.38)[0])
+    tools = _fake_ngspice(tmp_path / "bin", f"[ -f model_blocks.sp ] && exit 0\ncp {record} loop.wrdata\n")
+    monkeypatch.setenv("PATH", f"{tools}:/usr/local/bin:/usr/bin:/bin")
+    assert loop.main(environ) != 0
+    assert "wrote no charge.wrdata" in capsys.readouterr().err
     run = loop.settings(environ).folder
     assert (run / "loop.sp").is_file() and not (run / "loop.wrdata").exists()
 
