@@ -967,10 +967,10 @@ first versions were found on ``signoff sim`` runs of the model bench.
 The first version ran two 16-period runs and took 4.1 CPU-minutes at tt,
 over the 3 allowed. The single run takes 2.1 to 2.2 CPU-minutes a corner
 with the noise analyses (``signoff sim`` of model at the four corners on
-the work tree of this note). Against the bits of the loop runs of the CI
-run of commit 7d4c489 (the loop deck is unchanged since), the model fed
-with these parameters and no noise decodes within 0.019 % FS at every
-corner and input. The model's SNDR for the -6 dBFS sine is 81.5 to
+the work tree before commit 706eaa9). Against the bits of the loop runs
+of the CI run of commit 7d4c489 (the loop deck is unchanged since), the
+model fed with these parameters and no noise decodes within 0.019 % FS at
+every corner and input. The model's SNDR for the -6 dBFS sine is 81.5 to
 82.7 dB, 2.3 to 3.5 dB under the ideal loop's 85.0 dB, with 9.7 to
 12.8 uVrms of circuit noise.
 
@@ -979,3 +979,64 @@ moving the model's offset by +/-0.0001 FS moves the decoded result at
 -0.43 FS over a span of 0.12 % FS. The agreement therefore depends on the
 model following the transistors from the first integration, which is why
 the release charge is modelled.
+
+In the CI run of commit 706eaa9 the model agreed within 0.019 % FS on all
+twelve loop runs, and the model's part of each loop run took 1.46 to
+1.85 CPU-minutes. The release term came out at -0.011 FS in v1 and
+-0.014 FS in v2 at ss_cold, against 0.0005 to 0.0015 FS at the other
+corners; the cause was not looked into, and the ss_cold runs agreed
+within 0.016 % FS. The SNDR of one 2^16-sample record moves with the
+noise seed: on that run's parameters, seeds 1 to 20 gave 79.8 to 82.2 dB
+at ff_hot (one under 80 dB) where the row's fixed seed gave 81.0 dB
+(scratch runs of the model). Their mean is 81.4 dB with a standard
+deviation of 0.58 dB, so the margin of their mean at ff_hot is about 2.4 standard
+deviations of one record. Without noise the model gives 84.1 to 84.8 dB,
+so most of the 4 dB under the ideal loop is the circuit noise.
+
+1.41 Production trim search
+---------------------------
+
+The search (``model/trim_search.py``) converts on the model with the input
+shorted, 16384 bits a conversion, and takes the mean of the sinc3 words
+after the first four. It moves the code by the decimated offset over the
+nominal step of 0.63 mV, at most twice, and then converts at the codes on
+either side and keeps the smallest reading, so it never needs more than
+seven conversions. It knows the design's step and direction, not the
+part's table, which the trim bench's DC sweep gives it as the model's
+offset at each code. The noise of each conversion is the kT/C of Cs1 at
+the corner's temperature.
+
+On its first run the search picked code 31 at tt where the DC sweep's best
+code is 32. Both codes leave 0.307 mV, one of each sign, and the tie went
+to the lower code. On the 20 mismatch samples at tt it picked the sweep's
+best code every time, in three conversions, and the largest residual was
+0.304 mV (``signoff sim`` of trim at tt on the work tree before commit
+706eaa9). The samples' offsets before trim all lie within one step of
+code 32 (sigma 0.245 mV), so these runs never moved the code by more than
+one; ``tests/test_trim_search.py`` checks offsets of -9.7 to 12.9 mV, a
+carry error at mid-scale and a step a fifth off nominal.
+
+1.42 Decimator bench and flow
+-----------------------------
+
+The testbench's vectors (``tests/cases/sinc3_vectors.txt``, written by
+``scripts/rtl_vectors.py``) are twelve model bitstreams with 608 output
+words. They include overloaded inputs, whose long runs of ones and zeros
+reach the extreme words of +/-2^18, because a DC input inside full scale
+never fills the word. The planted fault ``sinc3_narrow`` (the third
+integrator one bit short) is then caught with 283 mismatches, each exactly
+2^19 off.
+
+Two tool traps were met. The Icarus 12 in ``/usr/bin`` refused ``break``,
+``return`` in a task and ``$fgets`` into a string, which Icarus 13 accepts,
+so both testbenches are written without them and run on both. ORFS takes
+a log left by a failed step as a finished step, so a second run in the
+same folder passed a step that had failed. The flow bench deletes and
+recreates its ORFS folder on every run.
+
+The flow repairs hold against the slow and fast corners with a margin of
+0.1 ns, and the routed design keeps 0.092 ns of hold slack at the fast
+corner with the 5 % derate, the closest of its figures. Area mapping in
+synthesis (ABC_AREA) cut the cells from 1613 to 1397 and the flow's CPU
+time from about 3.8 to 2.4 minutes (``signoff sim`` of flow on the work
+tree before commit 706eaa9).

@@ -29,9 +29,10 @@ is drawn, and H1 to H3 from the hazards of its drawing.
      - serious
      - Both integrator states are halved (Cs1/Ci1 = 1/4, Cs2/Ci2 = 1/2,
        Cd2/Ci2 = 1/4). The decisions are those of the half-gain loop.
-     - ``tests/test_ideal_loop.py`` (bit equality with the half-gain loop);
-       the project's own row ``ota1_gain_swing`` at every corner; the loop
-       row at ss_hot.
+     - ``tests/test_ideal_loop.py`` and ``tests/test_model.py`` (bit
+       equality with the half-gain loop); the project's own row
+       ``ota1_gain_swing`` at every corner; the loop row at ss_hot; the
+       sndr row at every corner with ota1's measured gain against output.
    * - R2
      - The trim step follows n Ut, so at -40 C the short side of the span
        falls to 13.2 mV, under the 15 mV row.
@@ -308,6 +309,10 @@ whole of ``.ci/run``, CPU time being user plus system time.
      - Wall, min
      - CPU-min
      - Note
+   * - 706eaa9
+     - 74 (4432 s)
+     - 492
+     - Loop model in the loop and model benches, trim search, decimator bench and flow, three faults
    * - 7d4c489
      - 78 (4678 s)
      - 481
@@ -342,21 +347,22 @@ whole of ``.ci/run``, CPU time being user plus system time.
      -
 
 The table below gives the CPU time of the runs that one sign-off makes,
-from the CI run of commit 7d4c489, which simulated the extracted first
-integrator in every bench that holds it. The figure of each bench adds the
-largest CPU time that ``/proc`` showed for each of its ngspice processes,
-sampled every 5 s, so each run is read up to 5 s short. Magic and Netgen
-were not sampled. The mismatch rows run their 20 samples at tt only, and
-the planted fault reruns the start-up bench at the four corners.
+from the CI run of commit 706eaa9. The figure of each bench adds the
+largest CPU time that ``/proc`` showed for each of its processes, sampled
+every 5 s, so each run is read up to 5 s short. The flow's OpenROAD and
+Yosys processes ran in the flow's own folder and were not sampled (about
+2.2 CPU-minutes in a ``signoff sim`` of flow). The mismatch rows run their
+20 samples at tt only, and the planted faults rerun the start-up and model
+benches at the four corners.
 
-The loop runs start 14 minutes into the sign-off, after the shorter benches,
-in two waves of eight and four. They took 22.5 to 23.1 CPU-minutes at tt
-and ss_cold, 28.1 to 29.6 at ff_hot, and 26.8 to 47.1 at ss_hot, where the
-two runs of the first wave took 47.1 and 38.1 with about as many time
-points as a tt run (194965 against 200772). The last loop run ended 73
-minutes into the run and the fault runs took the last 5. The run of commit
-660ab60, on the schematics with estimated wire loads, took 303 CPU-minutes
-for its loop runs, and one of them, at ss_hot and 0.38 FS, 48.
+The loop runs start 15 minutes into the sign-off, after the shorter
+benches, in two waves of eight and four. Each run now also fits and runs
+the model, which took 1.46 to 1.85 CPU-minutes of each run. They took 23.4
+to 24.2 CPU-minutes at tt and ss_cold, 26.1 to 27.3 at ff_hot, and 25.2 to
+46.1 at ss_hot, where the two runs of the first wave took 46.1 and 38.1.
+The last loop run ended 68 minutes into the run, and the fault runs took
+the last 6. In the run of commit 7d4c489 the loop runs took 336
+CPU-minutes without the model.
 
 CI aims at 30 minutes and 180 CPU-minutes, which every run misses. The
 twelve loop runs alone take 266 to 336 CPU-minutes, and on 2 cores a run
@@ -372,55 +378,59 @@ decks' single DC sweep in note 1.21.
      - Runs
      - CPU-min each
      - CPU-min
-   * - loop
+   * - loop, with its model part
      - 12
-     - 22.5 to 47.1
-     - 335.7
-   * - trim
+     - 23.4 to 46.1
+     - 332.2
+   * - trim, with the trim search
      - 4 + 20 samples
-     - 1.32
-     - 31.6
+     - 1.31
+     - 31.5
    * - trim_drift
      - 20 samples
-     - 1.30
-     - 26.0
+     - 1.36
+     - 27.1
    * - settle
      - 4
-     - 5.22
-     - 20.9
+     - 5.13
+     - 20.5
    * - startup
      - 4
-     - 4.35
-     - 17.4
-   * - startup, fault dead_startup
-     - 4
-     - 3.08
-     - 12.3
+     - 3.95
+     - 15.8
+   * - faults dead_startup and cd2_unit_lost
+     - 4 + 4
+     - 1.6 to 3.5
+     - 17.5
    * - ota2
      - 4
-     - 2.05
-     - 8.2
+     - 1.98
+     - 7.9
    * - ota1
      - 4
-     - 2.03
-     - 8.1
-   * - noise
+     - 1.90
+     - 7.6
+   * - model
      - 4
      - 1.78
      - 7.1
+   * - noise
+     - 4
+     - 1.63
+     - 6.5
    * - integ1 (rovsig_integ1.toml)
      - 4
-     - 1.55
-     - 6.2
+     - 1.60
+     - 6.4
    * - quantizer
      - 4
-     - 0.48
-     - 1.9
-   * - Python tests and scripts
+     - 0.43
+     - 1.7
+   * - Python tests, scripts and the rtl bench
      -
      -
-     - 1.1
+     - 2.6
    * - Total of the sampled processes
      -
      -
-     - 476.5
+     - 484.4

@@ -140,7 +140,8 @@ def corner_folders(spec, bench, required="tt"):
     bench_folder = Path(spec) / bench
     if not bench_folder.is_dir():
         raise FigureError(f"{bench_folder} does not exist")
-    folders = sorted((path for path in bench_folder.iterdir() if path.is_dir()),
+    # Mismatch samples (tt_sample_N) are runs of one corner, not corners.
+    folders = sorted((path for path in bench_folder.iterdir() if path.is_dir() and "_sample_" not in path.name),
                      key=lambda path: (path.name != required, path.name))
     if not folders or folders[0].name != required:
         raise FigureError(f"{bench_folder} holds no {required} run")

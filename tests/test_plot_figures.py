@@ -112,3 +112,10 @@ def test_missing_run_stops_before_drawing(tmp_path, capsys):
     assert plot_figures.main(["plot_figures.py", str(spec), str(tmp_path / "figures")]) == 1
     assert capsys.readouterr().err.strip() == f"plot_figures: {spec / 'trim'} does not exist"
     assert not (tmp_path / "figures").exists()
+
+
+def test_mismatch_samples_are_not_corners(tmp_path):
+    for name in ("tt", "ss_cold", "tt_sample_1", "tt_sample_12"):
+        (tmp_path / "trim" / name).mkdir(parents=True)
+    folders = plot_figures.corner_folders(tmp_path, "trim")
+    assert [folder.name for folder in folders] == ["tt", "ss_cold"]

@@ -41,7 +41,8 @@ The table below lists each block and its file.
 | rovsig_clocks | `ip/rovsig_clocks.spice` | Non-overlapping phases, delayed phases, DAC selects, strobe, reset |
 | rovsig_trim | `ip/rovsig_trim.spice` | 6-bit binary-weighted steered current DAC |
 | rovsig | `ip/rovsig.spice` | Top level, with 350 pF of cap_cmim supply decoupling |
-| rovsig_sinc3 | `rtl/rovsig_sinc3.sv` | Sinc3 decimator, decimation 64, asynchronous active-low reset |
+| rovsig_sinc3 | `rtl/rovsig_sinc3.sv`, `flow/` | Sinc3 decimator, decimation 64, asynchronous active-low reset, with its OpenROAD flow configuration |
+| Loop model | `model/` | NumPy loop with the measured charge gains, offsets, OTA gain curves, settling and noise, its SNDR, and the production trim search |
 
 One capacitor unit is a 10 x 10 um cap_cmim of about 152 fF.
 
@@ -75,87 +76,82 @@ and CMC2 are left open in use.
 
 ## 3. Results
 
-The figures below come from the sign-off run of CI on commit 7d4c489
+The figures below come from the sign-off run of CI on commit 706eaa9
 (`bash .ci/run` in a fresh clone with an empty HOME, `signoff run
-signoff/rovsig.toml`, 2026-12-25). Every bench that holds the first
-integrator simulated its extracted netlist, with ota1 inside it, and the
-other blocks from their schematics with estimated wire loads. Worst is over
-the corners tt, ss_cold, ss_hot and ff_hot unless the row names one. That
-run ended SIGNOFF OPEN: every transistor row was met, and the rows that
-failed are those of the model, the decimator's bench and its flow, which
-are not built yet. Offsets are input-referred. The last column gives the
-change from the schematic figure of the CI run of commit 660ab60, whose
-benches held the integrator's schematic with wire loads estimated from a
-floor plan.
+signoff/rovsig.toml`, 2026-12-25), which ended SIGNOFF PASS. Every bench
+that holds the first integrator simulated its extracted netlist, with ota1
+inside it, and the other blocks from their schematics with estimated wire
+loads. The model's parameters come from block simulations of the same
+netlists at the same corner. Worst is over the corners tt, ss_cold, ss_hot
+and ff_hot unless the row names one. Offsets are input-referred. The
+datasheet (`doc/datasheet.rst`) gives every figure with its source and the
+figures at tt.
 
-| Row | Limit | Figure (worst) | Source | Status | From schematic |
-|---|---|---|---|---|---|
-| loop_typical, error at tt (-0.43, 0.07 and 0.38 FS) | 0.3 % FS | 0.083 % FS (0.38 FS) | extracted integ1 | met | 0.056 % FS (0.07 FS) |
-| loop, error at every corner | 0.3 % FS | 0.103 % FS (ff_hot, 0.38 FS), 12 of 12 runs | extracted integ1 | met | +0.031 % FS |
-| power at tt | 0.8 mW | 0.704 mW | extracted integ1 | met | +0.002 mW |
-| ota1_gain | 60 dB | 71.6 dB (ss_hot) | extracted integ1 | met | 0.0 dB |
-| ota1_gain_swing, 0.21 V a side (own row) | 60 dB | 66.8 dB (ss_hot) | extracted integ1 | met | +0.2 dB |
-| ota1_phase_margin | 60 deg | 81.6 deg (ff_hot) | extracted integ1 | met | +0.1 deg |
-| ota1_cm_phase_margin | 45 deg | 84.4 deg (ss_cold) | extracted integ1 | met | -3.3 deg |
-| ota2_phase_margin | 60 deg | 75.4 deg (ss_cold) | schematic ota2, extracted integ1 as its source | met | 0.0 deg |
-| ota2_cm_phase_margin | 45 deg | 69.7 deg (ss_hot) | schematic ota2, extracted integ1 as its source | met | 0.0 deg |
-| settling, worse of the two steps | 0.1 % | 0.0073 % (ss_cold) | extracted integ1 | met | +0.0029 % |
-| settling_margin, the same figure (own row) | 0.03 % | 0.0073 % (ss_cold) | extracted integ1 | met | +0.0029 % |
-| settle_step, smaller of the two steps (own row) | 0.2 V | 0.225 V (tt) | extracted integ1 | met | -0.001 V |
-| noise (estimate from .noise plus kT/C) | 15 uVrms | 12.8 uVrms (ff_hot) | extracted integ1 | met | +0.1 uVrms |
-| offset_trimmed, after trim, 20 samples at tt | 0.5 mV | 0.304 mV | extracted integ1 | met | -0.010 mV |
-| offset_sigma, before trim, 20 samples | reported | 0.245 mV | extracted integ1 | reported | +0.063 mV |
-| trim_range | 15 mV | 17.4 mV (ss_cold) | extracted integ1 | met | 0.0 mV |
-| offset_drift (stretch), after trim, 20 samples | 1.5 mV | 0.352 mV | extracted integ1 | stretch, met | +0.001 mV |
-| startup, both ramps | 10 us | 4.84 us (ss_cold) | extracted integ1 | met | 0.00 us |
-| quantizer_decision (own row) | 20 ns | 4.26 ns (ss_cold) | schematic | met | 0.00 ns |
-| clock gaps, lead and phase-2 width (own rows) | 2 to 6 ns, 1 to 3 ns, 182 ns | 2.62 to 4.98 ns, 1.41 to 2.58 ns, 187.7 ns | schematic | met | none |
+| Row | Limit | Figure (worst) | Source |
+|---|---|---|---|
+| sndr, -6 dBFS sine, 2^16 samples, fixed seed | 80 dB | 81.0 dB (ff_hot) | model |
+| sndr_stretch | 86 dB | 81.0 dB, not met (stretch) | model |
+| model_agreement, 12 runs | 0.1 % FS | 0.019 % FS (ff_hot, -0.43 FS) | model against extracted integ1 |
+| loop_typical, error at tt (-0.43, 0.07 and 0.38 FS) | 0.3 % FS | 0.083 % FS (0.38 FS) | extracted integ1 |
+| loop, error at every corner | 0.3 % FS | 0.103 % FS (ff_hot, 0.38 FS) | extracted integ1 |
+| power at tt | 0.8 mW | 0.704 mW | extracted integ1 |
+| ota1_gain | 60 dB | 71.6 dB (ss_hot) | extracted integ1 |
+| ota1_gain_swing, 0.21 V a side (own row) | 60 dB | 66.8 dB (ss_hot) | extracted integ1 |
+| ota1_phase_margin | 60 deg | 81.6 deg (ff_hot) | extracted integ1 |
+| ota1_cm_phase_margin | 45 deg | 84.4 deg (ss_cold) | extracted integ1 |
+| ota2_phase_margin | 60 deg | 75.4 deg (ss_cold) | schematic ota2, extracted integ1 as its source |
+| ota2_cm_phase_margin | 45 deg | 69.7 deg (ss_hot) | schematic ota2, extracted integ1 as its source |
+| settling, worse of the two steps | 0.1 % | 0.0073 % (ss_cold) | extracted integ1 |
+| settling_margin, the same figure (own row) | 0.03 % | 0.0073 % (ss_cold) | extracted integ1 |
+| noise (estimate from .noise plus kT/C) | 15 uVrms | 12.8 uVrms (ff_hot) | extracted integ1 |
+| offset_trimmed, after trim, best code, 20 samples at tt | 0.5 mV | 0.304 mV | extracted integ1 |
+| trim_search_residual, after trim, searched code (own row) | 0.5 mV | 0.304 mV | model search, extracted integ1 |
+| offset_sigma, before trim, 20 samples | reported | 0.245 mV | extracted integ1 |
+| trim_range | 15 mV | 17.4 mV (ss_cold) | extracted integ1 |
+| offset_drift (stretch), after trim, 20 samples | 1.5 mV | 0.352 mV | extracted integ1 |
+| startup, both ramps | 10 us | 4.84 us (ss_cold) | extracted integ1 |
+| rtl_bench, rtl_checked | 0 failures, 100 words | 0 failures, 608 words | RTL in Icarus |
+| rtl_reset | 0 unknown bits | 0 | RTL in Icarus |
+| flow setup and hold slack, 5 % derate | 0 ns | 305.8 ns, 0.092 ns | OpenROAD flow |
+| flow_route | 0 violations | 0 | OpenROAD flow |
+| quantizer_decision (own row) | 20 ns | 4.26 ns (ss_cold) | schematic |
+| clock gaps, lead and phase-2 width (own rows) | 2 to 6 ns, 1 to 3 ns, 182 ns | 2.62 to 4.98 ns, 1.41 to 2.58 ns, 187.7 ns | schematic |
 
 The drawn integrator has its own configuration, `signoff/rovsig_integ1.toml`,
 which the same CI run ended with SIGNOFF PASS. The kit's KLayout DRC decks
 found no violation, and Netgen matched the Magic extraction to the
 schematic (200 devices and 29 ports). The integ1 bench, the extracted
 integrator alone loaded by integ2 and biased by the bias and trim
-schematics, gave integ1_gain 71.6 dB at ss_hot against 60 dB, and 74.5 dB
-at its best corner. The planted layout fault `layout_pair_gate`, which
-draws twelve of the 24 finger pairs of one input device with their gates on
-the other side's summing node, was caught by LVS.
-The extracted Cs1/Ci1 ratio is 0.25 % over 1/4 on both sides, and the
-summing nodes couple 0.15 to 0.29 fF to each clock line, the two sides
-within 1.7 aF (`make extract`, same run).
+schematics, gave integ1_gain 71.6 dB at ss_hot against 60 dB.
 
-Each of the 76 runs of the benches that hold the integrator (loop, ota1,
-ota2, noise, settle, trim, trim_drift and startup) was checked in its
-`cells.spice` after that run: the integrator is the netlist extracted by
-the project, with 723 wiring capacitors and 79 merged transistors marked
-pre_layout=0, and no schematic of ota1 is in any of them. The larger
-extracted loads (design notes, note 1.39) moved the loop error and the
-settling most.
+Four planted faults were caught: `dead_startup` by the startup row
+(1000 us at tt), the layout fault `layout_pair_gate` (twelve of the 24
+finger pairs of one input device with their gates on the other side's
+summing node) by LVS, `sinc3_narrow` (the decimator's third integrator one
+bit short) by the RTL bench with 283 wrong words, and `cd2_unit_lost` (one
+Cd2 unit left out of each side of the second integrator) by the model's
+SNDR, 34.7 to 51.5 dB.
 
-The settle deck measures two steps, one from v1 = 0 and one that ends at
-the largest v1 of a -0.43 FS loop run (-0.38 V), and fails if v1 still
-moves by 0.01 % of the step between 600 ns and 1 us. At ss_cold they gave
-0.0073 % and 0.0015 %. The planted fault `dead_startup` was caught by the
-startup row (1000 us at tt). The settle deck finds its operating point at
-ss_cold only through the transient operating point, which signoff notes
-(design notes, note 1.23).
-The model rows (sndr, model_agreement), the decimator's bench and flow
-rows are not built yet. `signoff/pending` lists them with every open row
-and its reason. The run took 78 minutes (4678 s) and 481 CPU-minutes on 8
-cores, against the 30 minutes and 180 CPU-minutes aimed at; the twelve
-loop runs took 336 of those CPU-minutes (design review, section 2).
+The model's SNDR at the fixed seed is what the row judges. With seeds 1 to
+20 the same parameters give 79.8 to 82.2 dB at ff_hot, one of them under
+80 dB (datasheet, section 4). The stretch SNDR of 86 dB lies beyond the
+ideal loop's own 85.0 dB and is not met. `signoff/pending` holds only
+ci_time: the run took 74 minutes (4432 s) and 492 CPU-minutes on 8 cores,
+against the 30 minutes and 180 CPU-minutes aimed at, and the twelve loop
+runs with their model parts took 332 of those CPU-minutes (design review,
+section 2).
 
 The four crossings of supply, temperature and passives were run once
 outside CI on the netlists of commit 660ab60, before the integrator was
 drawn. Every shortest bench of a changed block met its rows there (design
 notes, notes 1.35 and 1.36).
 
-
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off command of this design flow, on
 the PATH, with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit
-under `$PDK_ROOT`, and Magic, Netgen and KLayout for the drawn integrator.
+under `$PDK_ROOT`, Magic, Netgen and KLayout for the drawn integrator, and
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the decimator.
 `signoff run signoff/rovsig.toml` runs every bench at every corner of
 `signoff/rovsig.limits.toml` and judges each figure, and `signoff run
 signoff/rovsig_integ1.toml` judges the drawn integrator's DRC, LVS and
@@ -178,3 +174,9 @@ the whole sign-off, as CI does:
 
 `bash .ci/run` installs the Python packages into `build/venv` first and
 then calls `make check`.
+
+These run one part by hand: `make rtl-bench` (the decimator's testbench
+and reset test), `make flow` (the decimator through the stock OpenROAD
+flow), `make rtl-vectors` (writes the testbench's vectors from the model)
+and `make plots SPEC=build/signoff/rovsig/spec` (the datasheet's plots from
+a sign-off run, with the packages of `doc/requirements.txt`).
