@@ -75,7 +75,8 @@ def run(setup):
                                        corner=setup.corner, fclk=setup.fclk)
     noise_figures = dict(noise_bench.evaluate(noise_setup, text, noise_bench.grouping(noise_setup)))
     vn_uvrms = noise_figures["vn_uvrms"]
-    parameters = model_blocks.parameters(setup, text, noise_rms=fit.noise_rms(vn_uvrms, setup.vref, setup.osr))
+    parameters = model_blocks.parameters(setup, text, noise_rms=fit.noise_rms(vn_uvrms, setup.vref, setup.osr),
+                                         comparator_offset=model_blocks.quantizer_offset(setup))
 
     sweep = {level: sndr_at(parameters, level) for level in SWEEP_DBFS}
     gain1 = parameters.gain1
@@ -98,6 +99,7 @@ def run(setup):
         ("gain1_rest_db", 20 * math.log10(gain1.at(0.0))),
         ("gain1_min_db", 20 * math.log10(min(gain1.gains))),
         ("gain2_rest_db", 20 * math.log10(parameters.gain2.at(0.0))),
+        ("comparator_offset_fs", parameters.comparator_offset),
         ("settling1", parameters.settling1),
         ("settling2", parameters.settling2),
     ]

@@ -204,8 +204,142 @@ def deck_text(setup, with_noise):
 
 
 # ------------------------------------------------------------------------------
+# Quantizer offset
+# ------------------------------------------------------------------------------
+QUANTIZER_DECK = "model_quantizer.sp"
+QUANTIZER_LOG  = "model_quantizer.log"
+QUANTIZER_DATA = "model_quantizer.wrdata"
+STEP_V         = 0.1e-3              # input step between strobes
+LEVELS         = 17                  # strobes, from -0.8 to +0.8 mV
+
+
+def quantizer_levels():
+    return [(k - (LEVELS - 1) / 2) * STEP_V for k in range(LEVELS)]
+
+
+def quantizer_deck_text(setup):
+    """The quantizer and clock block strobing a staircase of inputs, one level a cycle."""
+    period = 1 / setup.fclk
+    points = []
+    for k, level in enumerate(quantizer_levels()):
+        start = (k + 1) * period + 50e-9
+        points.append((start, level))
+    plus = " ".join(f"{t:.9g} {setup.vdd / 2 + v / 2:.9g} {t + 2e-9:.9g} {setup.vdd / 2 + v / 2:.9g}"
+                    for t, v in points)
+    minus = " ".join(f"{t:.9g} {setup.vdd / 2 - v / 2:.9g} {t + 2e-9:.9g} {setup.vdd / 2 - v / 2:.9g}"
+                     for t, v in points)
+    first = quantizer_levels()[0]
+    stop = (LEVELS + 2) * period
+    return "\n".join([
+        f"* Rovsig quantizer offset for the model, corner {setup.corner}",
+        f'.include "{setup.header}"',
+        f'.include "{setup.netlist}"',
+        "",
+        "* CLK rises at half a period, RESET_N inside the first phase 2, and the",
+        "* first strobe follows the CLK rise at 1.5 periods. Each level is set",
+        "* 50 ns into the phase 2 ahead of its strobe, through 2 kohm as from ota2.",
+        f"VSUP   sup    0      {setup.vdd:g}",
+        "RSUP   sup    VDD    0.5",
+        "VGND   VSS    0      0",
+        f"VCLK   clk_s  0      pulse(0 {setup.vdd:g} {period / 2 - 1e-9:.9g} 2n 2n {period / 2 - 2e-9:.9g} {period:.9g})",
+        "RCLK   clk_s  CLK    50",
+        f"VRES   res_s  0      pwl(0 0 {period / 4:.9g} 0 {period / 4 + 2e-9:.9g} {setup.vdd:g})",
+        "RRES   res_s  RESET_N 50",
+        f"VINP   inp_s  0      pwl(0 {setup.vdd / 2 + first / 2:.9g} {plus})",
+        f"VINN   inn_s  0      pwl(0 {setup.vdd / 2 - first / 2:.9g} {minus})",
+        "RINP   inp_s  V2P    2k",
+        "RINN   inn_s  V2N    2k",
+        "XCLK   VDD VSS CLK RESET_N D P1 P1B P1D P1DB P2 P2B P2D P2DB",
+        "+      SELP SELPB SELN SELNB STRB RST RSTB rovsig_clocks",
+        "XQ     VDD VSS V2P V2N STRB RST D BS rovsig_quantizer",
+        "CBS    BS     VSS    100f",
+        "",
+        "* The operating point starts with gmin stepping and the SR latch at D = 0,",
+        "* the state that reset leaves, because at ss_cold a plain Newton pass",
+        "* fails and the transient's operating point with it.",
+        ".option noopiter",
+        f".nodeset v(xq.q)=0 v(xq.qb)={setup.vdd:g}",
+        "",
+        "* Clock lines loaded as across both integrators",
+        *[f"XW{net:<5} {net:<6} VSS    cparasitic c=60f" for net in
+          ("P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB", "SELP", "SELPB", "SELN", "SELNB")],
+        "",
+        ".control",
+        f"tran 0.5n {stop:.9g} 0 5n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {QUANTIZER_DATA} v(d)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def quantizer_offset(setup):
+    """The input (FS of v2) at which the decisions turn from -1 to +1."""
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    (setup.folder / QUANTIZER_DECK).write_text(quantizer_deck_text(setup))
+    data = setup.folder / QUANTIZER_DATA
+    data.unlink(missing_ok=True)
+    _run(setup.folder, QUANTIZER_DECK, QUANTIZER_LOG, [QUANTIZER_DATA])
+    lines = data.read_text().splitlines()
+    try:
+        table = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BlockError(f"{QUANTIZER_DATA} holds a value that is not a number") from None
+    if not lines or lines[0].split() != ["time", "v(d)"] or table.ndim != 2 or len(table) < 10:
+        raise BlockError(f"{QUANTIZER_DATA} is not a record of time and v(d)")
+    period = 1 / setup.fclk
+    reads = np.array([(k + 2) * period - 20e-9 for k in range(LEVELS)])
+    if reads[-1] > table[-1, 0]:
+        raise BlockError(f"{QUANTIZER_DATA} ends before its last decision")
+    return decision_offset(np.interp(reads, table[:, 0], table[:, 1]), setup.vdd) / setup.vref
+
+
+def decision_offset(levels_d, vdd):
+    """Mid-point between the lowest input decided +1 and the highest decided -1, in V.
+
+    Near its threshold the latch alternates from one strobe to the next,
+    because each decision leaves a little charge for the next one, so the
+    mid-point of that band is taken.
+    """
+    levels_d = np.asarray(levels_d)
+    if np.any(np.abs(levels_d - vdd / 2) < 0.3 * vdd):
+        raise BlockError("D sits near mid-supply after a strobe")
+    decisions = levels_d > vdd / 2
+    if decisions[0] or not decisions[-1]:
+        raise BlockError(f"the quantizer offset lies outside +/-{1e3 * quantizer_levels()[-1]:.2g} mV")
+    inputs = quantizer_levels()
+    lowest_plus = inputs[int(np.argmax(decisions))]
+    highest_minus = inputs[len(inputs) - 1 - int(np.argmax(~decisions[::-1]))]
+    return (lowest_plus + highest_minus) / 2
+
+
+# ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
+def _run(folder, deck, log, outputs):
+    try:
+        # Notes on stderr can land inside a line of stdout, so the two are kept apart.
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.PIPE, text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise BlockError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"ngspice did not finish within {TIMEOUT_S} s") from None
+    (folder / log).write_text(done.stdout + "\n* stderr\n" + done.stderr)
+
+    found = spice_log.log_errors(done.stdout + "\n" + done.stderr)
+    if found:
+        raise BlockError(f"ngspice reported an error: {found[0]} (see {folder / log})")
+    if done.returncode != 0:
+        raise BlockError(f"ngspice exited with code {done.returncode} (see {folder / log})")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise BlockError(f"ngspice wrote no {name} (see {folder / log})")
+    return done.stdout
+
+
 def simulate(setup, with_noise):
     for path in (FIXTURE, LOOP_GAIN):
         if not path.is_file():
@@ -215,26 +349,7 @@ def simulate(setup, with_noise):
     outputs = [RECORD] + ([noise_bench.INBAND, noise_bench.WIDE] if with_noise else [])
     for name in outputs:
         (setup.folder / name).unlink(missing_ok=True)
-
-    try:
-        # Notes on stderr can land inside a line of stdout, so the two are kept apart.
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=setup.folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.PIPE, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise BlockError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BlockError(f"ngspice did not finish within {TIMEOUT_S} s") from None
-    (setup.folder / LOG).write_text(done.stdout + "\n* stderr\n" + done.stderr)
-
-    found = spice_log.log_errors(done.stdout + "\n" + done.stderr)
-    if found:
-        raise BlockError(f"ngspice reported an error: {found[0]} (see {setup.folder / LOG})")
-    if done.returncode != 0:
-        raise BlockError(f"ngspice exited with code {done.returncode} (see {setup.folder / LOG})")
-    for name in outputs:
-        if not (setup.folder / name).is_file():
-            raise BlockError(f"ngspice wrote no {name} (see {setup.folder / LOG})")
-    return done.stdout
+    return _run(setup.folder, DECK, LOG, outputs)
 
 
 # ------------------------------------------------------------------------------

@@ -304,7 +304,9 @@ Offsets are given as input-referred, at the typical corner and 27 C, on
 20 mismatch samples with fixed seeds. The offset before trim is the one
 at code 32. The offset after trim is the offset at the chosen code, read
 from a DC sweep of all 64 codes with ota1 nulled through its test pins,
-which leaves out the switches' charge injection.
+which leaves out the switches' charge injection. The input-referred offset
+is minus the voltage that nulls ota1, and a positive offset raises the
+decimated result.
 
 The table below gives the offsets of the CI run of commit 706eaa9, all
 from transistor simulations with the extracted first integrator.
@@ -319,7 +321,7 @@ from transistor simulations with the extracted first integrator.
      - Unit
    * - Offset before trim (code 32), sigma of 20 samples
      - reported
-     - 0.245 (mean -0.298, -0.690 to 0.163)
+     - 0.245 (mean 0.298, -0.163 to 0.690)
      - mV
    * - Offset after trim, best of the 64-code sweep, worst of 20 samples
      - <= 0.5
@@ -342,7 +344,7 @@ from transistor simulations with the extracted first integrator.
      - 0.559 (ss_cold), 0.681 (tt), 0.744 (ss_hot), 0.795 (ff_hot)
      - mV
 
-Without mismatch the offset before trim is -0.307 mV at tt, half a step,
+Without mismatch the offset before trim is 0.307 mV at tt, half a step,
 so codes 31 and 32 leave the same residual of opposite sign. This half
 step comes from the binary trim itself, whose mid-scale lies between
 codes 31 and 32.
