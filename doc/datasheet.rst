@@ -151,7 +151,7 @@ fed through 100, 50 and 50 ohm, and the clocks have 2 ns edges through
 4. Characteristics
 ==================
 
-Every figure below comes from the CI run of commit 706eaa9 (``bash .ci/run``
+Every figure below comes from the CI run of commit d0d50cd (``bash .ci/run``
 in a fresh clone with an empty HOME, ``signoff run signoff/rovsig.toml``,
 SIGNOFF PASS, 2026-12-25). Its source says how it was made: "extracted" is
 a transistor simulation with the first integrator's extracted netlist and
@@ -173,8 +173,8 @@ unless the row names fewer.
      - Source
    * - SNDR, -6 dBFS sine, 10 kHz band, 2^16 samples, seed 20261225
      - >= 80
-     - 81.03 (ff_hot)
-     - 82.69
+     - 81.71 (ss_hot)
+     - 82.25
      - dB
      - model
    * - In-band input-referred noise, estimate from .noise plus kT/C
@@ -269,14 +269,21 @@ unless the row names fewer.
      - schematic
 
 The model's SNDR at the fixed seed is the figure that the specification
-judges. The same parameters run with seeds 1 to 20 give 79.8 to 82.2 dB at
-ff_hot (mean 81.4 dB), 81.1 to 83.2 dB at ss_hot and 81.4 to 83.3 dB at tt,
-so one record in twenty at ff_hot falls under 80 dB (scratch run of the
-model on the parameter records of the same CI run). Without noise the
-model gives 84.1 to 84.8 dB, against 85.0 dB for the ideal loop, so the
-circuit noise costs most of the margin. The stretch SNDR of 86 dB lies
-beyond the ideal loop's own quantization noise and is not met. SNDR against
-input level is below, and it peaks at -4.5 dBFS (82.2 to 83.6 dB).
+judges. The same parameters run with seeds 1 to 20 give 80.4 to 82.1 dB at
+ff_hot (mean 81.4 dB, standard deviation 0.55 dB), 81.2 to 82.9 dB at
+ss_hot and 81.2 to 83.3 dB at tt (scratch runs of the model on the
+parameter records of the same CI run). The record of one seed therefore
+moves by about half a decibel, and in the CI run of commit 706eaa9, with
+the same circuit parameters and the quantizer offset left at zero, the
+fixed seed gave 81.03 dB at ff_hot and one seed of twenty 79.8 dB. Without
+noise the model gives 83.6 to 85.1 dB, against 85.0 dB for the ideal loop,
+so the circuit noise costs most of the margin. The stretch SNDR of 86 dB
+lies beyond the ideal loop's own quantization noise and is not met. SNDR
+against input level is below. It peaks at -4.5 dBFS at tt, ss_cold and
+ss_hot and at -6 dBFS at ff_hot, at 82.2 to 83.0 dB. The plots of this sheet
+were drawn by ``scripts/plot_figures.py`` (``make plots``) from the run
+folders of the same CI run, and the layout picture by
+``scripts/layout_png.py`` from the GDS of commit a5b26d7.
 
 .. image:: figures/rovsig_model_spectrum.png
    :width: 80 %
@@ -308,7 +315,7 @@ which leaves out the switches' charge injection. The input-referred offset
 is minus the voltage that nulls ota1, and a positive offset raises the
 decimated result.
 
-The table below gives the offsets of the CI run of commit 706eaa9, all
+The table below gives the offsets of the CI run of commit d0d50cd, all
 from transistor simulations with the extracted first integrator.
 
 .. list-table::
@@ -381,7 +388,9 @@ gains, offsets and the reset release charge come from one clocked run of
 the integrators, the quantizer and the clock block (five integrations at
 -0.4 FS and five at +0.4 FS), fitted integration by integration. Each OTA's
 DC gain against its output comes from held-phase operating points, and
-the summing-node load from the same test currents. Settling is the share of
+the summing-node load from the same test currents. The quantizer's offset
+is the middle of the band where its decisions turn, from a staircase of
+inputs strobed by the clock block. Settling is the share of
 each step still to come 180 ns into phase 2. The noise is the
 first-integrator estimate of the noise bench (.noise plus kT/C), added to
 the input as seeded white noise with the same in-band power, because
@@ -393,11 +402,11 @@ conservation at each summing node:
    v' (1 + f2 / A(v')) = v (1 + f1 / A(v)) + delta,   f1 = 1 + Cp/Ci,   f2 = f1 + Cs/Ci
 
 The model bench runs these simulations and the model at every corner, and
-the loop bench runs them without the noise analyses beside each
-transistor run, so that the model and the transistors decode the same
-input at the same corner.
+the loop bench runs them without the noise analyses and the quantizer's
+staircase beside each transistor run, so that the model and the
+transistors decode the same input at the same corner.
 
-The parameters that the model bench fitted in the CI run of commit 706eaa9
+The parameters that the model bench fitted in the CI run of commit d0d50cd
 are below. Gains are charge gains per integration, offsets are in FS per
 integration, and settling is the share of a step still to come 180 ns into
 phase 2.
@@ -456,6 +465,11 @@ phase 2.
      - 64.3
      - 60.1
      - 64.1
+   * - Quantizer offset, FS of v2
+     - -8.3e-5
+     - -8.3e-5
+     - -8.3e-5
+     - -8.3e-5
    * - Settling of stage 1
      - 5.1e-6
      - 2.3e-5
@@ -558,7 +572,7 @@ Four planted faults, each a patch applied to a copy of the project, were
 caught in that run: a start-up branch cut off (startup row, 1000 us), one
 input-pair device half on the wrong summing node in the layout (LVS), the
 decimator's third integrator one bit short (283 words wrong), and one Cd2
-unit left out of each side of the second integrator (model SNDR 34.7 to
+unit left out of each side of the second integrator (model SNDR 34.6 to
 51.5 dB).
 
 9. Views

@@ -991,7 +991,24 @@ at ff_hot (one under 80 dB) where the row's fixed seed gave 81.0 dB
 (scratch runs of the model). Their mean is 81.4 dB with a standard
 deviation of 0.58 dB, so the margin of their mean at ff_hot is about 2.4 standard
 deviations of one record. Without noise the model gives 84.1 to 84.8 dB,
-so most of the 4 dB under the ideal loop is the circuit noise.
+so most of the 4 dB under the ideal loop is the circuit noise. The CI run
+of commit d0d50cd, whose model also takes the quantizer's offset (below),
+gave 81.7 to 82.3 dB at the fixed seed, and seeds 1 to 20 gave 80.4 to
+82.1 dB at ff_hot, with the same agreement on the loop runs.
+
+The quantizer's offset was at first left at zero in the model. It now
+comes from a short deck of its own (``model_quantizer.sp``): the clock
+block and the quantizer strobe a staircase of inputs from -0.8 to +0.8 mV
+in 0.1 mV steps, one a cycle, through 2 kohm. Near the threshold the
+decisions alternate from one strobe to the next (-0.2 to +0.1 mV at tt),
+because each decision leaves a little charge in the latch for the next,
+so the offset is taken at the middle of that band, -0.05 mV at every
+corner. The deck's operating point failed at ss_cold until it started with
+gmin stepping and the SR latch at D = 0, as the fixture's held phases do.
+The deck adds about 0.5 CPU-minutes to the model bench, which then took
+2.4 to 2.5 CPU-minutes a corner (``signoff sim`` of model at the four
+corners on the work tree of commit d0d50cd) and 2.1 to 2.3 in its CI run. The loop bench's model part
+leaves it out, because the DC result does not depend on it.
 
 1.41 Production trim search
 ---------------------------

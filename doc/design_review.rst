@@ -309,6 +309,10 @@ whole of ``.ci/run``, CPU time being user plus system time.
      - Wall, min
      - CPU-min
      - Note
+   * - d0d50cd
+     - 67 (4033 s)
+     - 450
+     - The model bench also takes the quantizer's offset
    * - 706eaa9
      - 74 (4432 s)
      - 492
@@ -347,7 +351,7 @@ whole of ``.ci/run``, CPU time being user plus system time.
      -
 
 The table below gives the CPU time of the runs that one sign-off makes,
-from the CI run of commit 706eaa9. The figure of each bench adds the
+from the CI run of commit d0d50cd. The figure of each bench adds the
 largest CPU time that ``/proc`` showed for each of its processes, sampled
 every 5 s, so each run is read up to 5 s short. The flow's OpenROAD and
 Yosys processes ran in the flow's own folder and were not sampled (about
@@ -355,14 +359,16 @@ Yosys processes ran in the flow's own folder and were not sampled (about
 20 samples at tt only, and the planted faults rerun the start-up and model
 benches at the four corners.
 
-The loop runs start 15 minutes into the sign-off, after the shorter
+The loop runs start 14 minutes into the sign-off, after the shorter
 benches, in two waves of eight and four. Each run now also fits and runs
-the model, which took 1.46 to 1.85 CPU-minutes of each run. They took 23.4
-to 24.2 CPU-minutes at tt and ss_cold, 26.1 to 27.3 at ff_hot, and 25.2 to
-46.1 at ss_hot, where the two runs of the first wave took 46.1 and 38.1.
-The last loop run ended 68 minutes into the run, and the fault runs took
-the last 6. In the run of commit 7d4c489 the loop runs took 336
-CPU-minutes without the model.
+the model, which took 1.35 to 1.62 CPU-minutes of each run. They took 21.1
+to 21.8 CPU-minutes at tt and ss_cold, 24.1 to 25.2 at ff_hot, and 23.2 to
+41.2 at ss_hot, where the two runs of the first wave took 41.2 and 34.2.
+The last loop run ended 61 minutes into the run, and the fault runs took
+the last 6. The run of commit 706eaa9 on the same benches took 332
+CPU-minutes for its loop runs and 492 in all, and that of commit 7d4c489,
+without the model, 336 for its loop runs: the machine's speed varies by
+about a tenth from run to run.
 
 CI aims at 30 minutes and 180 CPU-minutes, which every run misses. The
 twelve loop runs alone take 266 to 336 CPU-minutes, and on 2 cores a run
@@ -380,48 +386,48 @@ decks' single DC sweep in note 1.21.
      - CPU-min
    * - loop, with its model part
      - 12
-     - 23.4 to 46.1
-     - 332.2
+     - 21.1 to 41.2
+     - 301.8
    * - trim, with the trim search
      - 4 + 20 samples
-     - 1.31
-     - 31.5
+     - 1.08
+     - 26.0
    * - trim_drift
      - 20 samples
-     - 1.36
-     - 27.1
-   * - settle
-     - 4
-     - 5.13
-     - 20.5
-   * - startup
-     - 4
-     - 3.95
-     - 15.8
+     - 1.19
+     - 23.8
    * - faults dead_startup and cd2_unit_lost
      - 4 + 4
-     - 1.6 to 3.5
-     - 17.5
-   * - ota2
+     - 1.7 to 3.5
+     - 19.1
+   * - settle
      - 4
-     - 1.98
-     - 7.9
-   * - ota1
+     - 4.15
+     - 16.6
+   * - startup
      - 4
-     - 1.90
-     - 7.6
+     - 3.53
+     - 14.1
    * - model
      - 4
-     - 1.78
-     - 7.1
+     - 2.20
+     - 8.8
+   * - ota2
+     - 4
+     - 1.73
+     - 6.9
+   * - ota1
+     - 4
+     - 1.68
+     - 6.7
    * - noise
      - 4
      - 1.63
      - 6.5
    * - integ1 (rovsig_integ1.toml)
      - 4
-     - 1.60
-     - 6.4
+     - 1.50
+     - 6.0
    * - quantizer
      - 4
      - 0.43
@@ -429,8 +435,8 @@ decks' single DC sweep in note 1.21.
    * - Python tests, scripts and the rtl bench
      -
      -
-     - 2.6
+     - 2.3
    * - Total of the sampled processes
      -
      -
-     - 484.4
+     - 440.4

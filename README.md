@@ -76,7 +76,7 @@ and CMC2 are left open in use.
 
 ## 3. Results
 
-The figures below come from the sign-off run of CI on commit 706eaa9
+The figures below come from the sign-off run of CI on commit d0d50cd
 (`bash .ci/run` in a fresh clone with an empty HOME, `signoff run
 signoff/rovsig.toml`, 2026-12-25), which ended SIGNOFF PASS. Every bench
 that holds the first integrator simulated its extracted netlist, with ota1
@@ -89,8 +89,8 @@ figures at tt.
 
 | Row | Limit | Figure (worst) | Source |
 |---|---|---|---|
-| sndr, -6 dBFS sine, 2^16 samples, fixed seed | 80 dB | 81.0 dB (ff_hot) | model |
-| sndr_stretch | 86 dB | 81.0 dB, not met (stretch) | model |
+| sndr, -6 dBFS sine, 2^16 samples, fixed seed | 80 dB | 81.7 dB (ss_hot) | model |
+| sndr_stretch | 86 dB | 81.7 dB, not met (stretch) | model |
 | model_agreement, 12 runs | 0.1 % FS | 0.019 % FS (ff_hot, -0.43 FS) | model against extracted integ1 |
 | loop_typical, error at tt (-0.43, 0.07 and 0.38 FS) | 0.3 % FS | 0.083 % FS (0.38 FS) | extracted integ1 |
 | loop, error at every corner | 0.3 % FS | 0.103 % FS (ff_hot, 0.38 FS) | extracted integ1 |
@@ -130,16 +130,16 @@ finger pairs of one input device with their gates on the other side's
 summing node) by LVS, `sinc3_narrow` (the decimator's third integrator one
 bit short) by the RTL bench with 283 wrong words, and `cd2_unit_lost` (one
 Cd2 unit left out of each side of the second integrator) by the model's
-SNDR, 34.7 to 51.5 dB.
+SNDR, 34.6 to 51.5 dB.
 
 The model's SNDR at the fixed seed is what the row judges. With seeds 1 to
-20 the same parameters give 79.8 to 82.2 dB at ff_hot, one of them under
-80 dB (datasheet, section 4). The stretch SNDR of 86 dB lies beyond the
-ideal loop's own 85.0 dB and is not met. `signoff/pending` holds only
-ci_time: the run took 74 minutes (4432 s) and 492 CPU-minutes on 8 cores,
-against the 30 minutes and 180 CPU-minutes aimed at, and the twelve loop
-runs with their model parts took 332 of those CPU-minutes (design review,
-section 2).
+20 the same parameters give 80.4 to 82.1 dB at ff_hot, about half a
+decibel either side of 81.4 dB (datasheet, section 4). The stretch SNDR of
+86 dB lies beyond the ideal loop's own 85.0 dB and is not met.
+`signoff/pending` holds only ci_time: the run took 67 minutes (4033 s) and
+450 CPU-minutes on 8 cores, against the 30 minutes and 180 CPU-minutes
+aimed at, and the twelve loop runs with their model parts took 302 of
+those CPU-minutes (design review, section 2).
 
 The four crossings of supply, temperature and passives were run once
 outside CI on the netlists of commit 660ab60, before the integrator was
