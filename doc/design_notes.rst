@@ -1005,7 +1005,10 @@ because each decision leaves a little charge in the latch for the next,
 so the offset is taken at the middle of that band, -0.05 mV at every
 corner. The deck's operating point failed at ss_cold until it started with
 gmin stepping and the SR latch at D = 0, as the fixture's held phases do.
-The deck adds about 0.5 CPU-minutes to the model bench, which then took
+The deck's clock lines carry their wire loads but not the switches'
+gates, so its strobe edges are faster than in the macro, and how much that
+moves the offset was not checked. The deck adds about 0.5 CPU-minutes to
+the model bench, which then took
 2.4 to 2.5 CPU-minutes a corner (``signoff sim`` of model at the four
 corners on the work tree of commit d0d50cd) and 2.1 to 2.3 in its CI run. The loop bench's model part
 leaves it out, because the DC result does not depend on it.
