@@ -65,8 +65,11 @@ layout-png: $(GDS)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+# The kit's deck passes two wide lines closer than M1.e, M1.f, Mn.e or Mn.f
+# (see scripts/wide_spacing.py), so those rules are checked once more here.
 signoff: extract
 	$(PYTHON) scripts/extracted_caps.py $(MERGED)
+	$(PYTHON) scripts/wide_spacing.py $(GDS)
 	cat signoff/pending
 	signoff run signoff/rovsig_integ1.toml
 	signoff run $(CONFIG)

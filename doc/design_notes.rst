@@ -858,7 +858,8 @@ the rest. The summing nodes leave the array beside VSS pins and drop
 straight to the pair's gate tracks. The clock spines lie in the outer
 channels, and the clock tracks reach the switches from the sides. The core
 is 0.216 mm2 and passes the kit's KLayout rules and LVS (``signoff run
-signoff/rovsig_integ1.toml``, SIGNOFF PASS).
+signoff/rovsig_integ1.toml``, SIGNOFF PASS) and the wide-line spacing
+check of note 1.38.
 
 The array's groups sit on both halves, so the summing nodes cross once at
 the centre, where VGP drops to Metal4 under a VSS patch, and the top
@@ -898,6 +899,15 @@ twists. A VSS TopMetal1 wire between TSP and TSN keeps their coupling at
 - The end dummies, whose every terminal is on one net, fell in no noise
   group and stopped the noise bench's grouping. They have a group of their
   own, and print 0.00002 uVrms at tt.
+- Mn.e asks 0.24 um between Metal(n) lines where one is wider than
+  0.39 um over a parallel run of more than 1 um. The kit's KLayout deck
+  measures it from the metal to its own wide part with shielding on, and
+  where both lines are wide the copy of the nearer one shields the pair,
+  so the deck passes two wide lines at any space that Mn.b allows
+  (0.21 um). The right booster capacitor's bottom plate drops 1.2 um
+  further in along its tab than the left one's, so that its 0.6 um VSS
+  spine clears the 2 um RTN pin by 1.42 um. ``scripts/wide_spacing.py``
+  checks M1.e, M1.f, Mn.e and Mn.f without shielding in ``make check``.
 
 1.39 Extracted loads against the estimates
 ------------------------------------------

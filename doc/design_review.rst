@@ -11,7 +11,7 @@ the design and the test or run that covers it. Findings R1 to R9 come from
 the first review, S1 from a second reading of the plan, F1 to F8 from the
 review of the first cut, F9 from the runs that closed the corners, G1
 to G5 from the review of the corners landing, before the first integrator
-is drawn, and H1 to H3 from the hazards of its drawing.
+is drawn, and H1 to H4 from the hazards of its drawing.
 
 .. list-table::
    :header-rows: 1
@@ -293,6 +293,18 @@ is drawn, and H1 to H3 from the hazards of its drawing.
      - The ota1, settle, noise and loop rows at every corner on the
        extracted integrator, and the integ1_gain row of
        ``signoff/rovsig_integ1.toml``.
+   * - H4
+     - Two wide metal lines closer than the kit's rule for the space beside
+       a wide line (M1.e, M1.f, Mn.e, Mn.f) pass the kit's KLayout deck,
+       which measures from the metal to its own wide part with shielding
+       on, so the nearer wide line shields the pair.
+     - serious
+     - The right booster capacitor's VSS spine lies 1.42 um from the 2 um
+       RTN pin, where Mn.e asks 0.24 um (note 1.38).
+     - ``scripts/wide_spacing.py`` on the drawn integrator in ``make
+       check``, the same rules without shielding, with
+       ``tests/test_wide_spacing.py`` (limits of space, width and run, both
+       lines wide, the worst in either order, missing and garbled inputs).
 
 2. CI time
 ==========

@@ -298,13 +298,13 @@ proc stack {x y top} {
     }
 }
 
-proc boostcap {name x y topnet bottomnet} {
+proc boostcap {name x y topnet bottomnet {drop 11.4}} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::cap_cmim $name w 8 l 8
     rect metal6 [expr {$x + 3.6}] [expr {$y - 4.4}] [expr {$x + 5.6}] [expr {$y + 1.6}]
     stack [expr {$x + 4.6}] [expr {$y - 3.4}] 1
     rect metal5 [expr {$x + 8.6}] [expr {$y + 3.6}] [expr {$x + 12.4}] [expr {$y + 5.6}]
-    stack [expr {$x + 11.4}] [expr {$y + 4.6}] 0
+    stack [expr {$x + $drop}] [expr {$y + 4.6}] 0
     reach $topnet [expr {$y - 3.4}]
     reach $bottomnet [expr {$y + 4.6}]
 }
@@ -931,7 +931,10 @@ set boostx [list -75.0 65.8]
 spine GBP -70.4
 spine VSS -63.6
 spine GBN 70.4
-spine VSS 77.2
+
+# The right cap's bottom plate drops 1.2 um further in along its tab, so
+# that its VSS spine clears the 2 um RTN pin by 1.42 um (Mn.e asks 0.24).
+spine VSS 76.0
 foreach {net x w} $cappins {
     spine $net $x $w
     reach $net 0
@@ -949,7 +952,7 @@ foreach r $rows {
     set y [expr {[row $kind $y $segments] - 2.5}]
 }
 boostcap cbp [lindex $boostx 0] [expr {$y - 9.2}] GBP VSS
-boostcap cbn [lindex $boostx 1] [expr {$y - 9.2}] GBN VSS
+boostcap cbn [lindex $boostx 1] [expr {$y - 9.2}] GBN VSS 10.2
 
 draw_spines $ports
 gds write rovsig_integ1.gds

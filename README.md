@@ -136,10 +136,12 @@ The model's SNDR at the fixed seed is what the row judges. With seeds 1 to
 20 the same parameters give 80.4 to 82.1 dB at ff_hot, about half a
 decibel either side of 81.4 dB (datasheet, section 4). The stretch SNDR of
 86 dB lies beyond the ideal loop's own 85.0 dB and is not met.
-`signoff/pending` holds only ci_time: the run took 67 minutes (4033 s) and
-450 CPU-minutes on 8 cores, against the 30 minutes and 180 CPU-minutes
-aimed at, and the twelve loop runs with their model parts took 302 of
-those CPU-minutes (design review, section 2).
+`signoff/pending` holds two rows. The second integrator, whose limits file
+`signoff/rovsig_integ2.limits.toml` gives it one row, is not drawn yet. For
+ci_time, the run took 67 minutes (4033 s) and 450 CPU-minutes on 8 cores,
+against the 30 minutes and 180 CPU-minutes aimed at, and the twelve loop
+runs with their model parts took 302 of those CPU-minutes (design review,
+section 2).
 
 The four crossings of supply, temperature and passives were run once
 outside CI on the netlists of commit 660ab60, before the integrator was
@@ -159,6 +161,12 @@ integ1_gain. `make check` runs both. The last line of each run is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the list in `signoff/pending`, which CI prints before the
 run.
+
+The kit's KLayout deck, which signoff runs, measures the rules for the space
+beside a wide line (M1.e, M1.f, Mn.e and Mn.f) with shielding on, so it
+passes two lines that are both wide and stand too close. `make check`
+therefore also runs `scripts/wide_spacing.py`, which checks those rules on
+the drawn integrator's GDS without shielding and fails on any violation.
 
 ## 5. Commands
 
