@@ -123,6 +123,12 @@ VPER   period 0      {tper}
 * held, or a node flat outside its window and not closing in, which is taken
 * as a failed start-up. The tail ends at the latest 12.5 us after the ramp,
 * past the 10 us limit and the hold.
+*
+* Every node has 1 Tohm to ground (rshunt), 1 pA a volt against bias
+* currents of microamps. A bias that never starts leaves whole branches
+* floating, and without it the slow ramp at ss_cold stopped with "timestep
+* too small" where the clock block's reset latch resolves (11.2 us).
+.option rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

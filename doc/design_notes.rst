@@ -9,8 +9,8 @@ Each note below records a failure met while the design was built, with its
 cause and the fix that was carried into the design or the bench. Notes 1.1
 to 1.11 come from the first cut, 1.12 to 1.17 from the redesign of ota1,
 1.18 to 1.27 from closing the corners, 1.28 to 1.39 from making and
-drawing the first integrator, and 1.40 onwards from the loop model, the
-trim search and the decimator's flow.
+drawing the first integrator, 1.40 to 1.42 from the loop model, the
+trim search and the decimator's flow, and 1.43 from the start-up deck.
 Figures called scratch come from sizing decks run by hand at tt outside the
 repository, which are not kept. The others name the ``signoff sim`` or CI
 run that made them.
@@ -1070,3 +1070,27 @@ corner with the 5 % derate, the closest of its figures. Area mapping in
 synthesis (ABC_AREA) cut the cells from 1613 to 1397 and the flow's CPU
 time from about 3.8 to 2.4 minutes (``signoff sim`` of flow on the work
 tree before commit 706eaa9).
+
+1.43 Start-up deck at the cold corner
+-------------------------------------
+
+Once the right VSS spine had moved (note 1.38), the faulty circuit of
+``dead_startup`` stopped the slow ramp at ss_cold at 11.2 us with
+"timestep too small", and the fault check failed because that run gave no
+value (CI run of commit 54bef84). With ``set ngdebug`` ngspice reports
+node vdd as NaN there, where the clock block's reset latch resolves on a
+supply of about 0.6 V. The same deck ran through when only the slow ramp
+was simulated, so the stop depends on the steps taken before it. Which
+device evaluation gives the NaN was not found.
+
+The deck now gives every node 1 Tohm to ground (``.option rshunt=1e12``).
+With it both circuits ran through at all four corners on the present
+netlist (``signoff sim`` of startup on commit 54bef84 with the shunt
+added): the healthy one settled in 4.84 us at worst (ss_cold), each
+figure the same as without the shunt, and the faulty one stayed
+unsettled at tt, ss_cold and ss_hot. On the netlist of commit 6ed4ba7 the
+faulty circuit also ran through, but the healthy circuit's fast ramp at
+ss_cold stopped at 0.69 us, again with vdd NaN, where the quantizer's
+latch resolves. The shunt is therefore a workaround for this netlist and
+not a cure, and a change to any block in the deck needs its start-up runs
+at ss_cold, healthy and faulty.
