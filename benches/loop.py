@@ -40,7 +40,6 @@ R_SOURCE   = 50
 R_TRIM     = 1e3
 C_BS       = 100e-15
 R_LEAK     = 1e9
-TIMEOUT_S  = 3600
 SAVED      = " ".join(name for key, name in bitstream.COLUMNS.items() if key != "time")
 
 class LoopError(RuntimeError):
@@ -248,13 +247,13 @@ def simulate(setup):
     waveform = setup.folder / WAVEFORM
     waveform.unlink(missing_ok=True)
 
+    # No time-out of its own: a run at ss_hot takes about an hour on a loaded
+    # machine, and the bench's minutes in signoff/rovsig.toml stop one that hangs.
     try:
         done = subprocess.run(["ngspice", "-b", DECK], cwd=setup.folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
+                              stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise LoopError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LoopError(f"ngspice did not finish within {TIMEOUT_S} s") from None
     (setup.folder / LOG).write_text(done.stdout)
 
     found = log_errors(done.stdout)
